@@ -1,0 +1,34 @@
+PYTHON ?= python3
+BUILD := build
+
+.PHONY: all rtl test test-rtl test-python signoff demo clean
+
+all: rtl
+
+rtl: $(BUILD)/rtl/cdc_ctrl.vvp
+
+$(BUILD)/rtl/cdc_ctrl.vvp: rtl/cdc_ctrl.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ $<
+
+$(BUILD)/rtl/cdc_ctrl_tb.vvp: rtl/cdc_ctrl.sv tests/rtl/cdc_ctrl_tb.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ $^
+
+test-rtl: $(BUILD)/rtl/cdc_ctrl_tb.vvp
+	vvp -n $< | tee $(BUILD)/rtl/cdc_ctrl_tb.log
+	grep -q "^[0-9]* passed, 0 failed$$" $(BUILD)/rtl/cdc_ctrl_tb.log
+
+test-python:
+	$(PYTHON) -m pytest -q tests/python
+
+signoff: rtl
+	signoff run signoff/cdc.toml
+
+test: rtl test-rtl test-python signoff
+
+demo: rtl
+	CDC_DEMO=1 signoff sim signoff/cdc.toml conversion --corner tt
+
+clean:
+	rm -rf $(BUILD)

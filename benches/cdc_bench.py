@@ -1,0 +1,265 @@
+"""Shared pieces of the whole-converter benches: the deck around cdc_macro, ngspice runs and
+the reading of the code pins."""
+
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+IO_SPICE = PDK / "libs.ref" / "sg13g2_io" / "spice" / "sg13g2_io.spi"
+CONTROLLER = ROOT / "build" / "rtl" / "cdc_ctrl.vvp"
+
+CBASE_PF = [5.0 + 2.75 * setting for setting in range(9)]
+CBTRIM_NOMINAL = 7
+MIM_FACTOR = {"typ": 1.0, "wcs": 1.1, "bcs": 0.9}
+CYCLE_US = 8.0
+PRIME_CYCLES = 17
+FRAME_OVERHEAD_CYCLES = 8
+CODE_BITS = 10
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def cbtrim_factor(code):
+    if not 0 <= code <= 15:
+        raise BenchError(f"CBTRIM code {code} out of range")
+    return 0.89 + 0.0155 * code
+
+
+def cbase_pf(setting, mim_factor, cbtrim=CBTRIM_NOMINAL):
+    """Bank value at a corner: nominal times the corner's MIM factor and the base trim."""
+    if not 0 <= setting <= 8:
+        raise BenchError(f"setting {setting} out of range")
+    return CBASE_PF[setting] * mim_factor * cbtrim_factor(cbtrim)
+
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    vddh: float
+    temp: float
+    cap: str
+    header: Path
+    netlist: Path
+    folder: Path
+    seed: str = ""
+
+    @property
+    def mim_factor(self):
+        return MIM_FACTOR[self.cap]
+
+
+def corner_from_env():
+    try:
+        env = os.environ
+        return Corner(
+            name=env["SIGNOFF_CORNER"],
+            vdd=float(env["SIGNOFF_VDD"]),
+            vddh=float(env["SIGNOFF_VDDH"]),
+            temp=float(env["SIGNOFF_TEMP"]),
+            cap=env["SIGNOFF_CAP"],
+            header=Path(env["SIGNOFF_HEADER"]),
+            netlist=Path(env["SIGNOFF_NETLIST"]),
+            folder=Path(env["SIGNOFF_DIR"]),
+            seed=env.get("SIGNOFF_SEED", ""),
+        )
+    except KeyError as missing:
+        raise BenchError(f"signoff variable {missing} is not set") from None
+
+
+def code_from_levels(levels, vdd):
+    """CODE9..CODE0 pin voltages, most significant first, to an integer; a pin between 30% and
+    70% of VDD is not a logic level and fails."""
+    if len(levels) != CODE_BITS:
+        raise BenchError(f"{len(levels)} code pins read, {CODE_BITS} expected")
+    code = 0
+    for level in levels:
+        if level > 0.7 * vdd:
+            bit = 1
+        elif level < 0.3 * vdd:
+            bit = 0
+        else:
+            raise BenchError(f"code pin at {level:.3f} V is no logic level")
+        code = 2 * code + bit
+    return code
+
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def parse_figures(text):
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise BenchError(f"unparsed figure line: {line!r}") from None
+    return figures
+
+
+def spiceinit_text():
+    osdi = PDK / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines += [f"osdi {osdi / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi",
+                                                  "mosvar.osdi")]
+    return "\n".join(lines) + "\n"
+
+
+def run_deck(deck_text, folder, name):
+    """Runs one deck in its own folder and returns the printed figures; an ngspice failure or a
+    missing result raises."""
+    folder = Path(folder) / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit_text())
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as out:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out,
+                                stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited {result.returncode}; see {log}")
+    for marker in ("Error:", "error on line", "Simulation interrupted", "Timestep too small",
+                   "doAnalyses: TRAN"):
+        if marker.lower() in text.lower():
+            raise BenchError(f"ngspice reported '{marker.strip()}'; see {log}")
+    return parse_figures(text)
+
+
+@dataclass
+class Pins:
+    cbase: int = 0
+    trim: int = 8
+    cbtrim: int = CBTRIM_NOMINAL
+    rst_release_us: float = 6.0
+    extra: list = field(default_factory=list)
+
+
+def macro_text():
+    """cdc_macro with the controller's compiled image named by its absolute path."""
+    if not CONTROLLER.exists():
+        raise BenchError(f"{CONTROLLER} is missing: run make rtl")
+    text = (ROOT / "benches" / "cdc_macro.spice").read_text()
+    return text.replace("$ROOT", str(ROOT))
+
+
+def bits(value, count):
+    return [(value >> bit) & 1 for bit in reversed(range(count))]
+
+
+def macro_deck(corner, cs_pf, pins, stop_us, title, control, saves=()):
+    """Deck of the whole macro with its bench: supplies, VREF, clocks and pins through source
+    resistance with real edges, and the sensor with 1 kOhm through the kit's analog pad."""
+    lines = [title]
+    lines += [f".include {corner.header}", f".include {corner.netlist}", f".include {IO_SPICE}",
+              f".include {ROOT / 'analog' / 'cdc_analog.spice'}"]
+    lines += macro_text().splitlines()
+    lines += [".options method=gear reltol=1e-4",
+              "",
+              "* supplies and reference",
+              "vvdd vdd_source 0 {vdd}",
+              "rvdd vdd_source vdd 0.5",
+              "vvddh vddh_source 0 {vddh}",
+              "rvddh vddh_source vddh 2",
+              "vref vref_source 0 0.3",
+              "rref vref_source vref 1k",
+              "",
+              "* non-overlapping 125 kHz clocks, 5 ns edges, 200 ns gaps",
+              "vphi1 phi1_source 0 pulse(0 {vdd} 0.2u 5n 5n 3.795u 8u)",
+              "rphi1 phi1_source phi1 500",
+              "vphi2 phi2_source 0 pulse(0 {vdd} 4.2u 5n 5n 3.795u 8u)",
+              "rphi2 phi2_source phi2 500",
+              f"vrst rst_source 0 pwl(0 0 {pins.rst_release_us}u 0 "
+              f"{pins.rst_release_us + 0.01:.2f}u {{vdd}})",
+              "rrst rst_source rst_n 1k",
+              ""]
+    lines.append("* static pins")
+    for prefix, value in (("cbase", pins.cbase), ("trim", pins.trim), ("cbtrim", pins.cbtrim)):
+        for index, bit in zip(range(3, -1, -1), bits(value, 4)):
+            level = "{vdd}" if bit else "0"
+            lines.append(f"v{prefix}{index} {prefix}{index}_source 0 {level}")
+            lines.append(f"r{prefix}{index} {prefix}{index}_source {prefix}{index} 1k")
+    lines += ["",
+              "* sensor with its series resistance, through the kit's analog pad",
+              f"csense sensor 0 {cs_pf:.6f}p",
+              "rsense sensor pad 1k",
+              "xpad 0 vdd 0 vddh pad cs_pin sg13g2_IOPadAnalog",
+              "",
+              "xdut vdd vddh 0 cs_pin vref phi1 phi2 rst_n cbase3 cbase2 cbase1 cbase0 trim3 trim2",
+              "+ trim1 trim0 cbtrim3 cbtrim2 cbtrim1 cbtrim0 code9 code8 code7 code6 code5 code4",
+              "+ code3 code2 code1 code0 ovr done clamp cdc_macro",
+              "",
+              "* output pins load"]
+    for name in [f"code{bit}" for bit in range(CODE_BITS)] + ["ovr", "done", "clamp"]:
+        lines.append(f"cl_{name} {name} 0 20f")
+    lines += pins.extra
+    lines += ["", ".control", "set num_threads=1"]
+    if saves:
+        lines.append("save " + " ".join(saves))
+    lines += control(stop_us)
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def conversion_control(vdd):
+    def control(stop_us):
+        reads = []
+        for bit in range(CODE_BITS):
+            reads.append(f"let level{bit} = v(code{bit})[length(time) - 1]")
+        levels = " ".join(f"$&level{bit}" for bit in reversed(range(CODE_BITS)))
+        return [f"stop when v(done) > {vdd / 2}",
+                f"tran 200n {stop_us}u",
+                "let end_us = time[length(time) - 1] * 1e6",
+                "let done_level = v(done)[length(time) - 1]",
+                "let ovr_level = v(ovr)[length(time) - 1]",
+                *reads,
+                "echo \"end_us = $&end_us\"",
+                "echo \"done_level = $&done_level\"",
+                "echo \"ovr_level = $&ovr_level\"",
+                f"echo \"code_levels {levels}\""]
+    return control
+
+
+def read_conversion(log_text, vdd, stop_us):
+    figures = parse_figures(log_text)
+    if "done_level" not in figures or figures["done_level"] < 0.7 * vdd:
+        raise BenchError(f"DONE never rose within {stop_us:.0f} us")
+    match = re.search(r"^code_levels\s+(.*)$", log_text, re.M)
+    if not match:
+        raise BenchError("code pins were not read")
+    try:
+        levels = [float(item) for item in match.group(1).split()]
+    except ValueError:
+        raise BenchError(f"unparsed code pins: {match.group(1)!r}") from None
+    code = code_from_levels(levels, vdd)
+    overflow = figures["ovr_level"] > 0.7 * vdd
+    return code, overflow, figures["end_us"]
+
+
+def stop_time_us(expected_code):
+    cycles = PRIME_CYCLES + FRAME_OVERHEAD_CYCLES + expected_code * 1.4 + 40
+    return 8.0 + cycles * CYCLE_US
+
+
+def convert(corner, cs_pf, pins, name, expected_code):
+    stop_us = stop_time_us(expected_code)
+    deck = macro_deck(corner, cs_pf, pins, stop_us, f"conversion {name}",
+                      conversion_control(corner.vdd))
+    run_deck(deck, corner.folder, name)
+    text = (corner.folder / name / f"{name}.log").read_text(errors="replace")
+    return read_conversion(text, corner.vdd, stop_us)
+
+
+def fail(message):
+    print(f"bench failed: {message}", file=sys.stderr)
+    sys.exit(1)

@@ -1,0 +1,138 @@
+`timescale 1ns / 1ps
+
+module cdc_ctrl (
+    input  logic       phi1,
+    input  logic       rst_n,
+    input  logic       comp,
+    input  logic [3:0] cbase,
+    output logic       nint_rst,
+    output logic       plate_rst,
+    output logic       integ,
+    output logic       samp,
+    output logic       hold,
+    output logic       follow,
+    output logic       pkt,
+    output logic       strobe_en,
+    output logic [3:0] sel,
+    output logic       clamped,
+    output logic [9:0] code,
+    output logic       ovr,
+    output logic       done
+);
+
+  localparam logic [9:0] LastCycle = 10'd535;
+  localparam logic [9:0] FirstCheck = 10'd8;
+  localparam logic [9:0] LastSample = 10'd5;
+  localparam logic [9:0] LastPrime = 10'd15;
+  localparam logic [9:0] MaxPackets = 10'd528;
+  localparam logic [3:0] TopSetting = 4'd8;
+
+  typedef enum logic [1:0] {
+    Idle,
+    Prime,
+    Frame
+  } phase_t;
+
+  phase_t     phase;
+  logic [9:0] cycle;
+  logic       running;
+  logic       frame_start;
+
+  assign frame_start = (phase == Prime && cycle == LastPrime) || (phase == Frame && cycle == LastCycle);
+
+  // every register moves on the falling edge of PHI1, the start of a cycle
+  always_ff @(negedge phi1 or negedge rst_n) begin
+    if (!rst_n) begin
+      phase <= Idle;
+      cycle <= '0;
+    end else if (phase == Idle) begin
+      phase <= Prime;
+      cycle <= '0;
+    end else if (frame_start) begin
+      phase <= Frame;
+      cycle <= '0;
+    end else begin
+      cycle <= cycle + 10'd1;
+    end
+  end
+
+  // count and stop, with cycle still naming the cycle that has just ended; the comparator was
+  // strobed in its closing PHI1, so a stop at the start of cycle c leaves c - 8 packets
+  always_ff @(negedge phi1 or negedge rst_n) begin
+    if (!rst_n) begin
+      running <= 1'b0;
+      code    <= '0;
+      ovr     <= 1'b0;
+      done    <= 1'b0;
+    end else if (phase == Frame) begin
+      if (cycle == LastSample + 10'd1) begin
+        running <= 1'b1;
+      end else if (running && cycle == LastCycle) begin
+        running <= 1'b0;
+        code    <= MaxPackets;
+        ovr     <= !comp;
+        done    <= 1'b1;
+      end else if (running && comp) begin
+        running <= 1'b0;
+        code    <= cycle + 10'd1 - FirstCheck;
+        ovr     <= 1'b0;
+        done    <= 1'b1;
+      end
+      if (cycle == 10'd1) done <= 1'b0;
+    end
+  end
+
+  // setting for the next frame, clamped to the top setting
+  always_ff @(negedge phi1 or negedge rst_n) begin
+    if (!rst_n) begin
+      sel     <= '0;
+      clamped <= 1'b0;
+    end else if (frame_start) begin
+      sel     <= (cbase > TopSetting) ? TopSetting : cbase;
+      clamped <= cbase > TopSetting;
+    end
+  end
+
+  // switch enables
+  always_comb begin
+    nint_rst  = 1'b1;
+    plate_rst = 1'b1;
+    integ     = 1'b0;
+    samp      = 1'b0;
+    hold      = 1'b0;
+    follow    = 1'b0;
+    pkt       = 1'b0;
+    strobe_en = 1'b0;
+    case (phase)
+      Idle: ;
+      Prime: begin
+        plate_rst = 1'b0;
+        hold      = 1'b1;
+        follow    = 1'b1;
+        pkt       = 1'b1;
+      end
+      Frame: begin
+        if (cycle == 10'd1) begin
+          integ = 1'b1;
+        end else if (cycle >= 10'd2 && cycle <= 10'd5) begin
+          nint_rst  = 1'b0;
+          plate_rst = 1'b0;
+          integ     = 1'b1;
+          samp      = 1'b1;
+        end else if (cycle == 10'd6) begin
+          nint_rst  = 1'b0;
+          plate_rst = 1'b0;
+        end else if (cycle >= 10'd7) begin
+          nint_rst  = !running;
+          plate_rst = 1'b0;
+          hold      = 1'b1;
+          follow    = 1'b1;
+          pkt       = cycle >= FirstCheck;
+          strobe_en = running;
+        end
+      end
+      default: ;
+    endcase
+  end
+
+endmodule

@@ -1,0 +1,89 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches"))
+import cdc_bench as bench  # noqa: E402
+import conversion  # noqa: E402
+
+
+def levels_of(code, vdd=1.2):
+    return [vdd if bit else 0.0 for bit in bench.bits(code, 10)]
+
+
+@pytest.mark.parametrize("code", [0, 1, 2, 137, 512, 528, 1023])
+def test_code_pins_read_most_significant_first(code):
+    assert bench.code_from_levels(levels_of(code), 1.2) == code
+
+
+def test_code_pins_not_reversed():
+    levels = levels_of(1)
+    assert bench.code_from_levels(levels, 1.2) == 1
+    assert bench.code_from_levels(list(reversed(levels)), 1.2) == 512
+
+
+def test_code_pin_between_levels_fails():
+    levels = levels_of(5)
+    levels[3] = 0.6
+    with pytest.raises(bench.BenchError):
+        bench.code_from_levels(levels, 1.2)
+
+
+def test_missing_code_pin_fails():
+    with pytest.raises(bench.BenchError):
+        bench.code_from_levels(levels_of(5)[:9], 1.2)
+
+
+def test_cbase_at_corner():
+    assert bench.cbase_pf(0, 1.0, 7) == pytest.approx(5.0 * 0.9985)
+    assert bench.cbase_pf(8, 1.1, 7) == pytest.approx(27.0 * 1.1 * 0.9985)
+    assert bench.cbase_pf(8, 0.9, 15) == pytest.approx(27.0 * 0.9 * 1.1225)
+    with pytest.raises(bench.BenchError):
+        bench.cbase_pf(9, 1.0)
+    with pytest.raises(bench.BenchError):
+        bench.cbtrim_factor(16)
+
+
+def test_figures_known_answer():
+    codes = {0: {0.5: 72, 1.0: 136, 1.5: 200}, 8: {0.5: 70, 1.0: 140, 1.5: 196}}
+    figures = conversion.figures(codes)
+    by_name = {}
+    for name, value in figures:
+        by_name.setdefault(name, []).append(value)
+    assert by_name["code_1pf"] == [136, 140]
+    assert by_name["code_step"] == [128, 126]
+    assert by_name["min_step"] == [64, 56]
+    assert by_name["s0_n0_codes"] == [8.0]
+
+
+def test_min_step_picks_the_smaller_in_both_orders():
+    rising_first = conversion.figures({0: {0.5: 10, 1.0: 20, 1.5: 100}})
+    rising_last = conversion.figures({0: {0.5: 10, 1.0: 90, 1.5: 100}})
+    assert dict(rising_first)["min_step"] == 10
+    assert dict(rising_last)["min_step"] == 10
+
+
+def test_non_monotonic_step_is_negative():
+    figures = dict(conversion.figures({0: {0.5: 60, 1.0: 50, 1.5: 190}}))
+    assert figures["min_step"] == -10
+
+
+def test_parse_figures_and_garbage():
+    text = "noise\ncode_1pf = 131\n x = 1e-3 \nend_us = 1.5e3\nbad line = \n"
+    figures = bench.parse_figures(text)
+    assert figures == {"code_1pf": 131.0, "x": 1e-3, "end_us": 1500.0}
+
+
+def test_read_conversion_needs_done():
+    text = "end_us = 100\ndone_level = 0.0\novr_level = 0\ncode_levels " + " ".join(
+        str(level) for level in levels_of(9))
+    with pytest.raises(bench.BenchError):
+        bench.read_conversion(text, 1.2, 100.0)
+    text = text.replace("done_level = 0.0", "done_level = 1.2")
+    assert bench.read_conversion(text, 1.2, 100.0) == (9, False, 100.0)
+
+
+def test_read_conversion_without_pins_fails():
+    with pytest.raises(bench.BenchError):
+        bench.read_conversion("end_us = 1\ndone_level = 1.2\novr_level = 0\n", 1.2, 1.0)
