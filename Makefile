@@ -7,11 +7,11 @@ all: rtl
 
 rtl: $(BUILD)/rtl/cdc_ctrl.vvp
 
-$(BUILD)/rtl/cdc_ctrl.vvp: rtl/cdc_ctrl.sv
+$(BUILD)/rtl/cdc_ctrl.vvp: rtl/cdc_ctrl.sv rtl/cdc_clock_gate.sv
 	mkdir -p $(dir $@)
-	iverilog -g2012 -Wall -o $@ $<
+	iverilog -g2012 -Wall -o $@ rtl/cdc_clock_gate.sv rtl/cdc_ctrl.sv
 
-$(BUILD)/rtl/cdc_ctrl_tb.vvp: rtl/cdc_ctrl.sv tests/rtl/cdc_ctrl_tb.sv
+$(BUILD)/rtl/cdc_ctrl_tb.vvp: rtl/cdc_clock_gate.sv rtl/cdc_ctrl.sv tests/rtl/cdc_ctrl_tb.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $^
 

@@ -35,55 +35,74 @@ module cdc_ctrl (
 
   phase_t     phase;
   logic [9:0] cycle;
+  logic [9:0] cycle_next;
   logic       running;
   logic       frame_start;
+  logic       stop;
+  logic       clk;
+  logic       upper_clk;
+  logic       result_clk;
 
   assign frame_start = (phase == Prime && cycle == LastPrime) || (phase == Frame && cycle == LastCycle);
+  assign stop = phase == Frame && running && (comp || cycle == LastCycle);
+  assign cycle_next = (phase == Idle || frame_start) ? '0 : cycle + 10'd1;
 
   // every register moves on the falling edge of PHI1, the start of a cycle
-  always_ff @(negedge phi1 or negedge rst_n) begin
+  assign clk = ~phi1;
+
+  // the upper count bits and the result registers see only the edges that change them
+  cdc_clock_gate upper_gate (
+      .clk(clk),
+      .enable(cycle_next[9:3] != cycle[9:3]),
+      .gated(upper_clk)
+  );
+
+  cdc_clock_gate result_gate (
+      .clk(clk),
+      .enable(stop || frame_start || phase == Frame && cycle == 10'd1),
+      .gated(result_clk)
+  );
+
+  always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      phase <= Idle;
-      cycle <= '0;
-    end else if (phase == Idle) begin
-      phase <= Prime;
-      cycle <= '0;
-    end else if (frame_start) begin
-      phase <= Frame;
-      cycle <= '0;
+      phase      <= Idle;
+      cycle[2:0] <= '0;
     end else begin
-      cycle <= cycle + 10'd1;
+      if (phase == Idle) phase <= Prime;
+      else if (frame_start) phase <= Frame;
+      cycle[2:0] <= cycle_next[2:0];
     end
+  end
+
+  always_ff @(posedge upper_clk or negedge rst_n) begin
+    if (!rst_n) cycle[9:3] <= '0;
+    else cycle[9:3] <= cycle_next[9:3];
   end
 
   // count and stop, with cycle still naming the cycle that has just ended; the comparator was
   // strobed in its closing PHI1, so a stop at the start of cycle c leaves c - 8 packets
-  always_ff @(negedge phi1 or negedge rst_n) begin
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) running <= 1'b0;
+    else if (phase == Frame && cycle == LastSample + 10'd1) running <= 1'b1;
+    else if (stop) running <= 1'b0;
+  end
+
+  always_ff @(posedge result_clk or negedge rst_n) begin
     if (!rst_n) begin
-      running <= 1'b0;
-      code    <= '0;
-      ovr     <= 1'b0;
-      done    <= 1'b0;
-    end else if (phase == Frame) begin
-      if (cycle == LastSample + 10'd1) begin
-        running <= 1'b1;
-      end else if (running && cycle == LastCycle) begin
-        running <= 1'b0;
-        code    <= MaxPackets;
-        ovr     <= !comp;
-        done    <= 1'b1;
-      end else if (running && comp) begin
-        running <= 1'b0;
-        code    <= cycle + 10'd1 - FirstCheck;
-        ovr     <= 1'b0;
-        done    <= 1'b1;
-      end
-      if (cycle == 10'd1) done <= 1'b0;
+      code <= '0;
+      ovr  <= 1'b0;
+      done <= 1'b0;
+    end else if (stop) begin
+      code <= (cycle == LastCycle) ? MaxPackets : cycle + 10'd1 - FirstCheck;
+      ovr  <= !comp;
+      done <= 1'b1;
+    end else if (phase == Frame && cycle == 10'd1) begin
+      done <= 1'b0;
     end
   end
 
   // setting for the next frame, clamped to the top setting
-  always_ff @(negedge phi1 or negedge rst_n) begin
+  always_ff @(posedge result_clk or negedge rst_n) begin
     if (!rst_n) begin
       sel     <= '0;
       clamped <= 1'b0;

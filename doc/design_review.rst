@@ -1,0 +1,123 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had only the specification and the plan,
+and a second set of cases was raised later from the same two documents. The table keeps each
+failing case, its severity, the fix taken and the run that covers it. A run named here is either
+part of ``make test`` (and so of CI) or recorded in the README with the command that made it.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The MIM corner moves Cb by 10% against a sensor that does not move, so at slow and
+       setting 8 a sensor 0.5 pF above nominal Cb reads 0, and at fast the range stops short of
+       31 pF.
+     - serious
+     - Benches place Cs against the bank's value at the corner (nominal times the corner's MIM
+       factor and the base trim). Every bank unit carries the 4-bit proportional trim CBTRIM
+       (0.89 to 1.12 of nominal in 1.55% steps).
+     - ``conversion`` at slow and fast (code_step, min_step); CBTRIM in ``analog/cdc_cbase.spice``.
+   * - R2
+     - Fixed charges (pad, NINT parasitic, mirror gate charge) add 20 to 40 codes at
+       setting 0 and break the model's agreement.
+     - serious
+     - A pad-compensation MIM in the bank, NINT budgeted at 50 fF, a designed pedestal N0 of
+       about 8 codes, all terms carried by the model.
+     - ``conversion`` code_1pf with the kit pad in place, and its printed pedestal
+       ``s0_n0_codes`` and ``s8_n0_codes``.
+   * - R3
+     - A full 4 pF at setting 8 needs exactly 512 packets and would read OVR.
+     - serious
+     - The count runs to 528 packets in a 536-cycle frame and the pedestal places a setting's
+       4 pF on about codes 8 to 520.
+     - Controller test ``make test-rtl`` (stop after 527 and 528 packets, OVR with no crossing).
+   * - R4
+     - The boosted OTA left 13 to 15% of each sample unsettled at slow.
+     - serious
+     - Boost sized for four time constants at slow, applied in PHI2 of the sample cycles.
+     - ``ota_pm`` prints the boost gm from its operating point; ``conversion`` code_step at slow.
+   * - R5
+     - The power row left out the controller.
+     - serious
+     - The power bench adds the controller's power from OpenSTA on the mapped netlist.
+     - ``power`` (analog_uw, controller_uw, total_uw).
+   * - R6
+     - The discharge row as planned needed hours of CPU, and its bench injected an ideal
+       current into NINT.
+     - serious
+     - Full scale is the ratio of a sampling step through the real bank to a 16-packet step,
+       with TRIM taken from the trim law and checked once more.
+     - ``discharge``; CPU time of every bench in the README.
+   * - R7
+     - The mirror charge and the VREF charge were missing from the power budget.
+     - minor
+     - Budget corrected; VREF charge listed outside the power row.
+     - ``power``.
+   * - R8
+     - The follower loop's margin at its idle point hides the pole that a packet's current
+       brings.
+     - minor
+     - ``ota_pm`` also forces 10, 20 and 40 nA at X and prints the worst margin.
+     - ``ota_pm`` pm_discharge_deg.
+   * - R9
+     - A +/-20% mirror trim left too little for the spread of 40 samples at fast.
+     - minor
+     - Trim -25% to +23% in 16 steps, mirror units of at least 43 um^2 and 86 um^2.
+     - ``discharge`` at slow, typical and fast.
+   * - R10
+     - The OTA configuration switches changed on one edge and put up to 27 fC on NINT.
+     - minor
+     - Break before make: the OTA is disconnected for a whole cycle (cycles 0 and 6) before it
+       is connected in its next configuration.
+     - Controller test ``make test-rtl`` (the two configurations never overlap).
+
+Second set of cases
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - OTA offset times Cs + Cb adds up to 74 codes at setting 8 and pushes 31 pF into OVR.
+     - serious
+     - Not built yet. Chopping the OTA across the four samples is the planned fix.
+     - Listed in ``signoff/pending`` (key ``offset_chop``).
+   * - 2
+     - A 4-bit CBTRIM step cannot hold both 5 pF and 31 pF inside the code range on every die.
+     - serious
+     - Not built yet. A finer base trim with a joint budget of trim step, gain residue and
+       pedestal spread is planned.
+     - Listed in ``signoff/pending`` (key ``cbtrim_range``).
+   * - 3
+     - The mirror's start-up charge depends on the previous code.
+     - serious
+     - Packets keep running, with NINT parked at VREF, from the stop to the end of every frame
+       and for 16 cycles after reset, so the mirror is idle for the same 8 cycles before
+       every count.
+     - Controller test ``make test-rtl`` (priming parks NINT and runs packets).
+   * - 4
+     - A setting above the sensor drives NINT about 0.5 V above VDD.
+     - serious
+     - NINT is parked at VREF as soon as the count stops. The case has no bench yet.
+     - Listed in ``signoff/pending`` (key ``nint_overdrive``).
+   * - 5
+     - The supply bench at Cb + 1 pF sees a quarter of the full-scale error.
+     - minor
+     - Not built yet.
+     - Listed in ``signoff/pending`` (key ``supply_full_scale``).
