@@ -1,11 +1,9 @@
-* cdc_cbase: base capacitor bank with proportional trim, pad compensation and sensor switches
-*
 * Every unit is 0.89 of its nominal value plus four trim capacitors of 1.55%, 3.1%, 6.2% and
 * 12.4%, so CBTRIM spans 0.89 to 1.12 of nominal in steps of 1.55%. All units share one bottom
 * node and the trim capacitors of one weight share theirs: a unit whose top stays at VREF moves
 * no charge however its bottom is driven, so only the top switches follow SEL.
 
-.subckt cdc_cbase VDD VSS VREF CS NINT PS1 PS1_B PS2 PS2_B SEL0 SEL1 SEL2 SEL3 CBT0 CBT1 CBT2 CBT3
+.subckt cdc_cbase VDD VSS VREF CS NINT PS1 PS2 SEL0 SEL1 SEL2 SEL3 CBT0 CBT1 CBT2 CBT3
 
 * base 5 pF and pad compensation, always selected
 xc0a top0 bot cap_cmim w=38.46u l=38.46u
@@ -68,19 +66,15 @@ xtrim2 trim2 PS1 PS2 CBT2 cbt2_b VREF VSS cdc_cbase_trimsw
 xtrim3 trim3 PS1 PS2 CBT3 cbt3_b VREF VSS cdc_cbase_trimsw
 
 * top switches: NINT in PS2 when selected, otherwise VREF
-xtop0 top0 NINT VREF PS1 PS2 VSS cdc_cbase_topsw
-xsel1a g1_1 PS1 SEL0 VDD VSS sg13g2_nand2b_1
-xsel1b g2_1 PS2 SEL0 VDD VSS sg13g2_and2_1
-xtop1 top1 NINT VREF g1_1 g2_1 VSS cdc_cbase_topsw
-xsel2a g1_2 PS1 SEL1 VDD VSS sg13g2_nand2b_1
-xsel2b g2_2 PS2 SEL1 VDD VSS sg13g2_and2_1
-xtop2 top2 NINT VREF g1_2 g2_2 VSS cdc_cbase_topsw
-xsel3a g1_3 PS1 SEL2 VDD VSS sg13g2_nand2b_1
-xsel3b g2_3 PS2 SEL2 VDD VSS sg13g2_and2_1
-xtop3 top3 NINT VREF g1_3 g2_3 VSS cdc_cbase_topsw
-xsel4a g1_4 PS1 SEL3 VDD VSS sg13g2_nand2b_1
-xsel4b g2_4 PS2 SEL3 VDD VSS sg13g2_and2_1
-xtop4 top4 NINT VREF g1_4 g2_4 VSS cdc_cbase_topsw
+xselb0 sel0_b SEL0 VDD VSS sg13g2_inv_1
+xselb1 sel1_b SEL1 VDD VSS sg13g2_inv_1
+xselb2 sel2_b SEL2 VDD VSS sg13g2_inv_1
+xselb3 sel3_b SEL3 VDD VSS sg13g2_inv_1
+xtop0 top0 NINT VREF PS1 PS2 VDD VSS VSS cdc_cbase_topsw
+xtop1 top1 NINT VREF PS1 PS2 SEL0 sel0_b VSS cdc_cbase_topsw
+xtop2 top2 NINT VREF PS1 PS2 SEL1 sel1_b VSS cdc_cbase_topsw
+xtop3 top3 NINT VREF PS1 PS2 SEL2 sel2_b VSS cdc_cbase_topsw
+xtop4 top4 NINT VREF PS1 PS2 SEL3 sel3_b VSS cdc_cbase_topsw
 
 * sensor: CS to VSS in PS1, to NINT in PS2 through a T whose middle rests at VREF, so that the
 * switch on NINT never has VSS under it during the count
@@ -95,9 +89,13 @@ cw_cs CS VSS 15f
 cw_bot bot VSS 40f
 .ends cdc_cbase
 
-.subckt cdc_cbase_topsw TOP NINT VREF G1 G2 VSS
-xmr TOP G1 VREF VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmn TOP G2 NINT VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* the select switch sits on the unit's side, so that the switch on NINT has VREF under it while
+* the unit rests
+.subckt cdc_cbase_topsw TOP NINT VREF PS1 PS2 SEL SEL_B VSS
+xmr TOP PS1 VREF VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmrs TOP SEL_B VREF VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xms TOP SEL mid VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmn mid PS2 NINT VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 .ends cdc_cbase_topsw
 
 .subckt cdc_cbase_trimsw TRIM PS1 PS2 BIT BIT_B VREF VSS

@@ -1,5 +1,3 @@
-* cdc_integrator: Cint with its reset, plate A and OTA input switches
-*
 * NINT is the MIM top plate, so the bottom plate's parasitic sits on the driven plate A.
 
 .subckt cdc_integrator VDD VSS VREF NINT INM OUTA PLATEA NRST ARST INTEG INTEG_B HOLD_B

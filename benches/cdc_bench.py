@@ -141,7 +141,7 @@ class Pins:
     cbase: int = 0
     trim: int = 8
     cbtrim: int = CBTRIM_NOMINAL
-    rst_release_us: float = 6.0
+    rst_release_us: float = 14.0
     extra: list = field(default_factory=list)
 
 
@@ -166,10 +166,10 @@ def macro_deck(corner, cs_pf, pins, stop_us, title, control, saves=()):
     lines += macro_text().splitlines()
     lines += [".options method=gear reltol=1e-4",
               "",
-              "* supplies and reference",
-              "vvdd vdd_source 0 {vdd}",
+              "* supplies ramped from zero, so that the run starts from a power-up, not an operating point",
+              "vvdd vdd_source 0 pwl(0 0 5u {vdd})",
               "rvdd vdd_source vdd 0.5",
-              "vvddh vddh_source 0 {vddh}",
+              "vvddh vddh_source 0 pwl(0 0 5u {vddh})",
               "rvddh vddh_source vddh 2",
               "vref vref_source 0 0.3",
               "rref vref_source vref 1k",
@@ -218,7 +218,7 @@ def conversion_control(vdd):
             reads.append(f"let level{bit} = v(code{bit})[length(time) - 1]")
         levels = " ".join(f"$&level{bit}" for bit in reversed(range(CODE_BITS)))
         return [f"stop when v(done) > {vdd / 2}",
-                f"tran 200n {stop_us}u",
+                f"tran 200n {stop_us}u uic",
                 "let end_us = time[length(time) - 1] * 1e6",
                 "let done_level = v(done)[length(time) - 1]",
                 "let ovr_level = v(ovr)[length(time) - 1]",

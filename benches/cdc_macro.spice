@@ -1,5 +1,3 @@
-* cdc_macro: the analog blocks with the controller, which runs in Icarus through d_cosim
-
 .subckt cdc_macro VDD VDDH VSS CS VREF PHI1 PHI2 RST_N CBASE3 CBASE2 CBASE1 CBASE0 TRIM3 TRIM2
 + TRIM1 TRIM0 CBTRIM3 CBTRIM2 CBTRIM1 CBTRIM0 CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2
 + CODE1 CODE0 OVR DONE CLAMP

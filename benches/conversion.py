@@ -31,9 +31,10 @@ def figures(codes):
 def main():
     corner = bench.corner_from_env()
     jobs = []
-    for setting in SETTINGS:
+    demo = os.environ.get("CDC_DEMO") == "1"
+    for setting in SETTINGS[:1] if demo else SETTINGS:
         base = bench.cbase_pf(setting, corner.mim_factor)
-        for step in STEPS_PF:
+        for step in (1.0,) if demo else STEPS_PF:
             name = f"s{setting}_p{int(step * 10):02d}"
             jobs.append((setting, step, base + step, name))
 
@@ -52,8 +53,9 @@ def main():
             print(f"s{setting}_p{int(step * 10):02d}_code = {code}")
             print(f"s{setting}_p{int(step * 10):02d}_ovr = {int(overflow)}")
             print(f"s{setting}_p{int(step * 10):02d}_end_us = {end_us:.1f}")
-    for name, value in figures(codes):
-        print(f"{name} = {value:g}")
+    if not demo:
+        for name, value in figures(codes):
+            print(f"{name} = {value:g}")
 
 
 if __name__ == "__main__":
