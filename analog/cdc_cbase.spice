@@ -78,10 +78,20 @@ xtop4 top4 NINT VREF PS1 PS2 SEL3 sel3_b VSS cdc_cbase_topsw
 
 * sensor: CS to VSS in PS1, to NINT in PS2 through a T whose middle rests at VREF, so that the
 * switch on NINT never has VSS under it during the count
-xmcsl CS PS1 VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmcs1 CS PS2 csmid VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmcsl CS ps1_cs VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmcs1 CS ps2_cs csmid VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmcs2 csmid PS2 NINT VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmcsr csmid PS1 VREF VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* The switches at CS get gate edges of some 20 ns from weak inverters. The kit pad's ESD diode
+* stalls ngspice when CS moves in under a nanosecond, and a slow edge also puts less switching
+* charge onto the sensor line.
+xps1b ps1_b PS1 VDD VSS sg13g2_inv_1
+xps2b ps2_b PS2 VDD VSS sg13g2_inv_1
+xslow1p ps1_cs ps1_b VDD VDD sg13_lv_pmos w=0.15u l=6u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xslow1n ps1_cs ps1_b VSS VSS sg13_lv_nmos w=0.15u l=6u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xslow2p ps2_cs ps2_b VDD VDD sg13_lv_pmos w=0.15u l=6u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xslow2n ps2_cs ps2_b VSS VSS sg13_lv_nmos w=0.15u l=6u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * wire
 cw_nint NINT VSS 10f

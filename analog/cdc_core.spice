@@ -1,0 +1,42 @@
+.include cdc_ota.spice
+.include cdc_mirror.spice
+
+.subckt cdc_core VDD VDDH VSS VREF INM OUTA NINT FOLLOW FOLLOW_B PD1 PD2 BOOST BOOST_B
++ IBN_OTA IBN_BST IBN_CAS TRIM0 TRIM1 TRIM2 TRIM3
+Xota VDD VSS VREF INM OUTA IBN_OTA IBN_BST BOOST cdc_ota
+Xfollower VDD VDDH VSS VREF INM OUTA NINT FOLLOW FOLLOW_B PD1 PD2 IBN_CAS TRIM0 TRIM1 TRIM2 TRIM3
++ cdc_follower
+.ends cdc_core
+
+* everything of cdc_core but the OTA, kept apart so that a testbench can open the loop at OUTA
+.subckt cdc_follower VDD VDDH VSS VREF INM OUTA NINT FOLLOW FOLLOW_B PD1 PD2 IBN_CAS
++ TRIM0 TRIM1 TRIM2 TRIM3
+
+* follower configuration
+Xmn_inm_x INM FOLLOW X VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xmn_out_fg OUTA FOLLOW FG VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xmp_out_fg OUTA FOLLOW_B FG VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xmn_x_preset X FOLLOW_B VREF VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xmn_fg_off FG FOLLOW_B VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* follower and drain cascode
+Xmn_follower FD FG X VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+Xmn_drain_cas MIN VDD FD VSS sg13_hv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* reference capacitor
+Xcref CREF VSS cap_cmim w=6.4u l=6.4u
+
+* damps the follower loop and lets the OTA pull X down after an overshoot
+Xccomp FG X cap_cmim w=5.6u l=5.6u
+Xmn_cref_gnd CREF PD1 VSS VSS sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ long channel keeps X leakage low while PD1 holds CREF at VSS
+Xmn_cref_x CREF PD2 X VSS sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+Xmirror VDD VDDH VSS MIN NINT IBN_CAS TRIM0 TRIM1 TRIM2 TRIM3 cdc_mirror
+
+* wire
+cw_x X VSS 10f
+cw_fg FG VSS 5f
+cw_outa OUTA VSS 15f
+cw_cref CREF VSS 3f
+
+.ends cdc_follower

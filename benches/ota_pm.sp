@@ -1,0 +1,162 @@
+OTA loop phase margin in the integrating and discharge configurations
+
+.param boost=1 xsink=20n
+
+vdd vdd 0 {vdd}
+vddh vddh 0 {vddh}
+vrefs vrefs 0 0.3
+rref vrefs vref 1k
+
+* static switch phases, each through 1 kOhm
+vhigh high_s 0 {vdd}
+vboost boost_s 0 {boost*vdd}
+vboostb boost_bs 0 {(1-boost)*vdd}
+rboost boost_s boost 1k
+rboostb boost_bs boost_b 1k
+rinteg high_s integ 1k
+rhold high_s hold_b 1k
+rps2 high_s ps2 1k
+rfollowb high_s follow_b 1k
+rsel3 high_s sel3 1k
+rcbt0 high_s cbt0 1k
+rcbt1 high_s cbt1 1k
+rcbt2 high_s cbt2 1k
+rtrim3 high_s trim3 1k
+rnrst high_s nrst 1k
+rfollow high_s follow 1k
+rpd2 high_s pd2 1k
+rboostoff 0 boost_off 1k
+rboostoffb high_s boost_off_b 1k
+
+* integrating: setting 8, sensor 31 pF with its series resistance, sample phase 2 with boost
+rsensor cs sensor 1k
+csensor sensor 0 31p
+xbias vdd vddh 0 boost boost_b ibn_ota ibn_bst ibn_cas cdc_bias
+xcbase vdd 0 vref cs nint 0 ps2 0 0 0 sel3 cbt0 cbt1 cbt2 0 cdc_cbase
+xintegrator vdd 0 vref nint inm loop platea 0 0 integ 0 hold_b cdc_integrator
+xcomparator vdd 0 nint platea 0 comp cdc_comparator
+xcore vdd vddh 0 vref inm amp nint 0 follow_b 0 0 boost boost_b ibn_ota ibn_bst ibn_cas
++ 0 0 0 trim3 cdc_core
+
+* loop-break probe (measurement only): series voltage and shunt current injection at OUTA
+vprobe loop amp dc 0 ac 0
+iprobe 0 amp dc 0 ac 0
+
+* dc feedback for the operating point only, since Cint blocks dc; open at every analysed frequency
+lbias loop bias 1e12
+vbias bias nint 0.2
+
+* the operating point fails with the bias reference in place unless every node has a weak path
+* to ground; 1e13 Ohm is far above Cint's impedance at the lowest frequency analysed
+.options rshunt=1e13
+
+* starting guesses for the idle follower half and the dc loop above
+.nodeset v(xcore.xfollower.min)=3.294 v(xcore.xfollower.fd)=0.9 v(ibn_cas)=2.166
++ v(xcore.xfollower.xmirror.casm)=2.823 v(nint)=0.3 v(inm)=0.3 v(amp)=0.5 v(loop)=0.5
++ v(xcore.xota.tail)=0.63 v(xcore.xota.vbn)=0.22 v(xcore.xota.vcn)=0.85 v(xcore.xota.vcnm)=0.255
++ v(xcore.xota.vcp)=0.65 v(xcore.xota.diol)=0.89 v(xcore.xota.foldl)=0.23 v(xcore.xota.foldr)=0.23
++ v(ibn_ota)=0.93 v(ibn_bst)=0.8
++ v(inm2)=0.3 v(amp2)=0.52 v(loop2)=0.52 v(nint2)=0.3 v(xfollower2.x)=0.3 v(xfollower2.fg)=0.52
++ v(xfollower2.fd)=0.7 v(xfollower2.min)=3.0 v(ibn_cas2)=2.166 v(ibn_ota2)=0.93 v(ibn_bst2)=1.2
+
+* discharge: NINT parked at VREF, plate A at VDD, Cref on X, packet current forced at X
+xbias2 vdd vddh 0 boost_off boost_off_b ibn_ota2 ibn_bst2 ibn_cas2 cdc_bias
+xintegrator2 vdd 0 vref nint2 inm2 loop2 platea2 nrst 0 0 high_s 0 cdc_integrator
+xcomparator2 vdd 0 nint2 platea2 0 comp2 cdc_comparator
+
+* cdc_core as its two halves, so that the follower loop opens at the OTA output
+xota2 vdd 0 vref inm2 amp2 ibn_ota2 ibn_bst2 boost_off cdc_ota
+xfollower2 vdd vddh 0 vref inm2 loop2 nint2 follow 0 0 pd2 ibn_cas2 0 0 0 trim3 cdc_follower
+vprobe2 loop2 amp2 dc 0 ac 0
+iprobe2 0 amp2 dc 0 ac 0
+isink inm2 0 {xsink}
+
+.control
+set num_threads=1
+let missing = 0
+let pm_integrating = 1e3
+let pm_discharge = 1e3
+let k = 0
+while k < 5
+  if k = 0
+    set tag = integrating_boost
+    set probe = vprobe
+    set inject = iprobe
+    set out = amp
+    set in = loop
+  end
+  if k = 1
+    alterparam boost=0
+    set tag = integrating_normal
+  end
+  if k = 2
+    alterparam xsink=10n
+    set tag = discharge_10na
+    set probe = vprobe2
+    set inject = iprobe2
+    set out = amp2
+    set in = loop2
+  end
+  if k = 3
+    alterparam xsink=20n
+    set tag = discharge_20na
+  end
+  if k = 4
+    alterparam xsink=40n
+    set tag = discharge_40na
+  end
+  if k > 0
+    reset
+  end
+  alter $probe ac=1
+  alter $inject ac=0
+  ac dec 20 10 100meg
+  if k = 0
+    let gm_boost = @n.xcore.xota.xmp_inm.nsg13_lv_pmos[gm]*1e6
+    set gm_boost_us = "$&gm_boost"
+  end
+  let tv = -v($out)/v($in)
+  set vplot = $curplot
+  alter $probe ac=0
+  alter $inject ac=1
+  ac dec 20 10 100meg
+  let iload = -i($probe)
+  let ti = -(iload-1)/iload
+  let tloop = ({$vplot}.tv*ti-1)/({$vplot}.tv+ti+2)
+  let tdb = db(tloop)
+  let tdeg = 180/pi*cph(tloop)
+  alter $inject ac=0
+
+  let ugf = -1
+  let phase = -1e3
+  meas ac ugf when tdb=0 fall=1
+  meas ac phase find tdeg at=ugf
+  if ugf < 0 | phase < -999
+    let missing = missing + 1
+    echo "measure failed: $tag"
+  else
+    let pm = 180 + phase
+    let ugf_khz = ugf/1e3
+    echo "pm_$tag = $&pm"
+    echo "ugf_khz_$tag = $&ugf_khz"
+    if k < 2
+      if pm < pm_integrating
+        let pm_integrating = pm
+      end
+    else
+      if pm < pm_discharge
+        let pm_discharge = pm
+      end
+    end
+  end
+  let k = k + 1
+end
+
+if missing = 0
+  echo "gm_boost_us = $gm_boost_us"
+  echo "pm_integrating_deg = $&pm_integrating"
+  echo "pm_discharge_deg = $&pm_discharge"
+end
+.endc
+
+.end
