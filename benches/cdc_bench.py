@@ -164,12 +164,12 @@ def macro_deck(corner, cs_pf, pins, stop_us, title, control, saves=()):
     lines += [f".include {corner.header}", f".include {corner.netlist}", f".include {IO_SPICE}",
               f".include {ROOT / 'analog' / 'cdc_analog.spice'}"]
     lines += macro_text().splitlines()
-    lines += [".options method=gear reltol=1e-4",
+    lines += [".options method=gear reltol=1e-3",
               "",
               "* supplies ramped from zero, so that the run starts from a power-up, not an operating point",
-              "vvdd vdd_source 0 pwl(0 0 5u {vdd})",
+              f"vvdd vdd_source 0 pwl(0 0 5u {corner.vdd})",
               "rvdd vdd_source vdd 0.5",
-              "vvddh vddh_source 0 pwl(0 0 5u {vddh})",
+              f"vvddh vddh_source 0 pwl(0 0 5u {corner.vddh})",
               "rvddh vddh_source vddh 2",
               "vref vref_source 0 0.3",
               "rref vref_source vref 1k",
@@ -186,7 +186,7 @@ def macro_deck(corner, cs_pf, pins, stop_us, title, control, saves=()):
     lines.append("* static pins")
     for prefix, value in (("cbase", pins.cbase), ("trim", pins.trim), ("cbtrim", pins.cbtrim)):
         for index, bit in zip(range(3, -1, -1), bits(value, 4)):
-            level = "{vdd}" if bit else "0"
+            level = f"pwl(0 0 5u {corner.vdd})" if bit else "0"
             lines.append(f"v{prefix}{index} {prefix}{index}_source 0 {level}")
             lines.append(f"r{prefix}{index} {prefix}{index}_source {prefix}{index} 1k")
     lines += ["",
@@ -218,7 +218,12 @@ def conversion_control(vdd):
             reads.append(f"let level{bit} = v(code{bit})[length(time) - 1]")
         levels = " ".join(f"$&level{bit}" for bit in reversed(range(CODE_BITS)))
         return [f"stop when v(done) > {vdd / 2}",
-                f"tran 200n {stop_us}u uic",
+                f"tran 1u {stop_us}u uic",
+                "* DONE and CODE change on the same edge, so the pins are read 200 ns later",
+                "let settled_at = time[length(time) - 1] + 200n",
+                "delete all",
+                "stop when time > settled_at",
+                "resume",
                 "let end_us = time[length(time) - 1] * 1e6",
                 "let done_level = v(done)[length(time) - 1]",
                 "let ovr_level = v(ovr)[length(time) - 1]",
