@@ -217,7 +217,9 @@ def conversion_control(vdd):
         for bit in range(CODE_BITS):
             reads.append(f"let level{bit} = v(code{bit})[length(time) - 1]")
         levels = " ".join(f"$&level{bit}" for bit in reversed(range(CODE_BITS)))
-        return [f"stop when v(done) > {vdd / 2}",
+        return ["save v(done) v(ovr) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)"
+                " v(code7) v(code8) v(code9) v(xdut.xanalog.nint)",
+                f"stop when v(done) > {vdd / 2}",
                 f"tran 1u {stop_us}u uic",
                 "* DONE and CODE change on the same edge, so the pins are read 200 ns later",
                 "let settled_at = time[length(time) - 1] + 200n",
@@ -228,7 +230,9 @@ def conversion_control(vdd):
                 "let done_level = v(done)[length(time) - 1]",
                 "let ovr_level = v(ovr)[length(time) - 1]",
                 *reads,
+                "meas tran nint_peak max v(xdut.xanalog.nint)",
                 "echo \"end_us = $&end_us\"",
+                "echo \"nint_peak_v = $&nint_peak\"",
                 "echo \"done_level = $&done_level\"",
                 "echo \"ovr_level = $&ovr_level\"",
                 f"echo \"code_levels {levels}\""]
@@ -248,7 +252,17 @@ def read_conversion(log_text, vdd, stop_us):
         raise BenchError(f"unparsed code pins: {match.group(1)!r}") from None
     code = code_from_levels(levels, vdd)
     overflow = figures["ovr_level"] > 0.7 * vdd
-    return code, overflow, figures["end_us"]
+    if "nint_peak_v" not in figures:
+        raise BenchError("the peak of NINT was not measured")
+    return Conversion(code, overflow, figures["end_us"], figures["nint_peak_v"])
+
+
+@dataclass
+class Conversion:
+    code: int
+    overflow: bool
+    end_us: float
+    nint_peak_v: float
 
 
 def stop_time_us(expected_code):

@@ -12,6 +12,7 @@ import cdc_bench as bench  # noqa: E402
 
 SETTINGS = (0, 8)
 STEPS_PF = (0.5, 1.0, 1.5)
+BELOW_PF = -3.0
 CODES_PER_PF = 128
 
 
@@ -35,24 +36,30 @@ def main():
     for setting in SETTINGS[:1] if demo else SETTINGS:
         base = bench.cbase_pf(setting, corner.mim_factor)
         for step in (1.0,) if demo else STEPS_PF:
-            name = f"s{setting}_p{int(step * 10):02d}"
-            jobs.append((setting, step, base + step, name))
+            jobs.append((setting, step, base + step, f"s{setting}_p{int(step * 10):02d}"))
+    if not demo:
+        # a setting 3 pF above the sensor, as while searching for the right setting
+        jobs.append((8, BELOW_PF, bench.cbase_pf(8, corner.mim_factor) + BELOW_PF, "s8_below"))
 
     def run(job):
         setting, step, cs_pf, name = job
         pins = bench.Pins(cbase=setting)
-        code, overflow, end_us = bench.convert(corner, cs_pf, pins, name,
-                                               int(CODES_PER_PF * step * 1.2) + 20)
-        return setting, step, code, overflow, end_us
+        result = bench.convert(corner, cs_pf, pins, name, max(0, int(CODES_PER_PF * step * 1.2)) + 20)
+        return setting, step, name, result
 
-    workers = int(os.environ.get("CDC_BENCH_JOBS", "3"))
+    workers = int(os.environ.get("CDC_BENCH_JOBS", "4"))
     codes = {}
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        for setting, step, code, overflow, end_us in pool.map(run, jobs):
-            codes.setdefault(setting, {})[step] = code
-            print(f"s{setting}_p{int(step * 10):02d}_code = {code}")
-            print(f"s{setting}_p{int(step * 10):02d}_ovr = {int(overflow)}")
-            print(f"s{setting}_p{int(step * 10):02d}_end_us = {end_us:.1f}")
+        for setting, step, name, result in pool.map(run, jobs):
+            print(f"{name}_code = {result.code}")
+            print(f"{name}_ovr = {int(result.overflow)}")
+            print(f"{name}_end_us = {result.end_us:.1f}")
+            print(f"{name}_nint_peak_v = {result.nint_peak_v:.4f}")
+            if step == BELOW_PF:
+                print(f"below_code = {result.code + 528 * int(result.overflow)}")
+                print(f"below_nint_peak_v = {result.nint_peak_v:.4f}")
+            else:
+                codes.setdefault(setting, {})[step] = result.code
     if not demo:
         for name, value in figures(codes):
             print(f"{name} = {value:g}")

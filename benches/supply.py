@@ -32,10 +32,10 @@ def main():
         at_supply = replace(corner, vddh=vddh)
         name = f"vddh_{vddh:.1f}".replace(".", "p")
         pins = bench.Pins(cbase=0)
-        code, overflow, _ = bench.convert(at_supply, cs_pf, pins, name, 160)
-        if overflow:
+        result = bench.convert(at_supply, cs_pf, pins, name, 160)
+        if result.overflow:
             raise bench.BenchError(f"OVR at VDDH {vddh} V")
-        return vddh, code
+        return vddh, result.code
 
     with ThreadPoolExecutor(max_workers=len(SUPPLIES)) as pool:
         codes = dict(pool.map(run, SUPPLIES))

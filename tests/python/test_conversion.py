@@ -76,12 +76,14 @@ def test_parse_figures_and_garbage():
 
 
 def test_read_conversion_needs_done():
-    text = "end_us = 100\ndone_level = 0.0\novr_level = 0\ncode_levels " + " ".join(
+    text = "end_us = 100\nnint_peak_v = 1.25\ndone_level = 0.0\novr_level = 0\ncode_levels " + " ".join(
         str(level) for level in levels_of(9))
     with pytest.raises(bench.BenchError):
         bench.read_conversion(text, 1.2, 100.0)
     text = text.replace("done_level = 0.0", "done_level = 1.2")
-    assert bench.read_conversion(text, 1.2, 100.0) == (9, False, 100.0)
+    assert bench.read_conversion(text, 1.2, 100.0) == bench.Conversion(9, False, 100.0, 1.25)
+    with pytest.raises(bench.BenchError):
+        bench.read_conversion(text.replace("nint_peak_v = 1.25\n", ""), 1.2, 100.0)
 
 
 def test_read_conversion_without_pins_fails():
