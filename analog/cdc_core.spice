@@ -28,6 +28,11 @@ Xcref CREF VSS cap_cmim w=6.4u l=6.4u
 
 * damps the follower loop and lets the OTA pull X down after an overshoot
 Xccomp FG X cap_cmim w=5.6u l=5.6u
+
+* lead-lag at the follower gate
+Xcgate FG FGR cap_cmim w=12.8u l=12.8u
+Xrgate FGR VSS VSS rhigh w=0.5u l=100u b=7  $ about 2.4 MOhm, zero near the follower pole at 10 nA
+
 Xmn_cref_gnd CREF PD1 VSS VSS sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ long channel keeps X leakage low while PD1 holds CREF at VSS
 Xmn_cref_x CREF PD2 X VSS sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 

@@ -161,8 +161,10 @@ def macro_deck(corner, cs_pf, pins, stop_us, title, control, saves=()):
     """Deck of the whole macro with its bench: supplies, VREF, clocks and pins through source
     resistance with real edges, and the sensor with 1 kOhm through the kit's analog pad."""
     lines = [title]
-    lines += [f".include {corner.header}", f".include {corner.netlist}", f".include {IO_SPICE}",
-              f".include {ROOT / 'analog' / 'cdc_analog.spice'}"]
+    lines += [f".include {corner.header}", f".include {corner.netlist}"]
+    if "sg13g2_IOPadAnalog".lower() not in corner.netlist.read_text().lower():
+        lines.append(f".include {IO_SPICE}")
+    lines.append(f".include {ROOT / 'analog' / 'cdc_analog.spice'}")
     lines += macro_text().splitlines()
     lines += [".options method=gear reltol=1e-3",
               "",
@@ -218,7 +220,7 @@ def conversion_control(vdd):
             reads.append(f"let level{bit} = v(code{bit})[length(time) - 1]")
         levels = " ".join(f"$&level{bit}" for bit in reversed(range(CODE_BITS)))
         return ["save v(done) v(ovr) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6)"
-                " v(code7) v(code8) v(code9) v(xdut.xanalog.nint)",
+                " v(code7) v(code8) v(code9) v(xdut.xanalog.nint) v(xdut.xanalog.platea)",
                 f"stop when v(done) > {vdd / 2}",
                 f"tran 1u {stop_us}u uic",
                 "* DONE and CODE change on the same edge, so the pins are read 200 ns later",
@@ -231,6 +233,16 @@ def conversion_control(vdd):
                 "let ovr_level = v(ovr)[length(time) - 1]",
                 *reads,
                 "meas tran nint_peak max v(xdut.xanalog.nint)",
+                "* NINT against plate A in the strobe that stopped the count and in the one before",
+                f"meas tran done_at when v(done)={vdd / 2} rise=1",
+                "let stop_strobe = done_at - 2u",
+                "let last_strobe = done_at - 10u",
+                "meas tran stop_margin find v(xdut.xanalog.nint, xdut.xanalog.platea) at=$&stop_strobe",
+                "meas tran last_margin find v(xdut.xanalog.nint, xdut.xanalog.platea) at=$&last_strobe",
+                "let stop_margin_mv = stop_margin * 1000",
+                "let last_margin_mv = last_margin * 1000",
+                "echo \"stop_margin_mv = $&stop_margin_mv\"",
+                "echo \"last_margin_mv = $&last_margin_mv\"",
                 "echo \"end_us = $&end_us\"",
                 "echo \"nint_peak_v = $&nint_peak\"",
                 "echo \"done_level = $&done_level\"",
@@ -254,7 +266,8 @@ def read_conversion(log_text, vdd, stop_us):
     overflow = figures["ovr_level"] > 0.7 * vdd
     if "nint_peak_v" not in figures:
         raise BenchError("the peak of NINT was not measured")
-    return Conversion(code, overflow, figures["end_us"], figures["nint_peak_v"])
+    return Conversion(code, overflow, figures["end_us"], figures["nint_peak_v"],
+                      figures.get("stop_margin_mv"), figures.get("last_margin_mv"))
 
 
 @dataclass
@@ -263,6 +276,8 @@ class Conversion:
     overflow: bool
     end_us: float
     nint_peak_v: float
+    stop_margin_mv: float = None
+    last_margin_mv: float = None
 
 
 def stop_time_us(expected_code):

@@ -1,0 +1,14 @@
+Sensor switches and the kit pad
+===============================
+
+The first whole-converter transients stopped with "timestep too small" at the first PHI2 of the
+first sample, at the internal node of a diode in the kit's analog pad (sg13g2_IOPadAnalog). The
+same stop was reproduced with the pad alone and CS driven by a 0.8 ns ramp: the area diode
+``darea`` of the secondary protection (series resistance, 0.7 us transit time and a soft
+breakdown) cannot follow a step of a few hundred millivolts in under a nanosecond in ngspice. The
+same ramp over 5 ns or more runs through.
+
+The switches at CS in cdc_cbase now take their gates from weak inverters (0.15/6 um), which give
+edges of about 7 ns. The change also lowers the switching charge on the sensor line. At a relative
+tolerance of 1e-4 the run still stopped at the same point, so the whole-converter benches run at
+1e-3, where it passes.
