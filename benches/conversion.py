@@ -55,6 +55,7 @@ def main():
             print(f"{name}_ovr = {int(result.overflow)}")
             print(f"{name}_end_us = {result.end_us:.1f}")
             print(f"{name}_nint_peak_v = {result.nint_peak_v:.4f}")
+            print(f"{name}_attempts = {result.attempts}")
             for label, margin in (("stop", result.stop_margin_mv), ("last", result.last_margin_mv)):
                 if margin is not None:
                     print(f"{name}_{label}_margin_mv = {margin:.3f}")

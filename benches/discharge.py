@@ -154,11 +154,13 @@ def deck(corner, trim, cycles, offset_pf):
              f".include {corner.netlist}",
              ".options method=gear reltol=1e-3",
              "",
-             "* supplies ramped from zero",
-             f"vvdd vdd_source 0 pwl(0 0 5u {vdd})",
+             "* supplies ramped from zero, with the board and package decoupling",
+             f"vvdd vdd_source 0 {bench.ramp(vdd)}",
              "rvdd vdd_source vdd 0.5",
-             f"vvddh vddh_source 0 pwl(0 0 5u {corner.vddh})",
+             "cvdd vdd 0 100p",
+             f"vvddh vddh_source 0 {bench.ramp(corner.vddh)}",
              "rvddh vddh_source vddh 2",
+             "cvddh vddh 0 100p",
              "vref vref_source 0 0.3",
              "rref vref_source vref 1k",
              "",
@@ -169,7 +171,7 @@ def deck(corner, trim, cycles, offset_pf):
     lines += ["", "* static pins"]
     for prefix, value in (("sel", SETTING), ("trim", trim), ("cbtrim", bench.CBTRIM_NOMINAL)):
         for index, bit in zip(range(3, -1, -1), bench.bits(value, 4)):
-            level = f"pwl(0 0 5u {vdd})" if bit else "0"
+            level = bench.ramp(vdd) if bit else "0"
             lines.append(f"v{prefix}{index} {prefix}{index}_source 0 {level}")
             lines.append(f"r{prefix}{index} {prefix}{index}_source {prefix}{index} 1k")
     lines += ["",

@@ -25,7 +25,7 @@ def frame_window_us(pins):
 
 def power_control(start_us, stop_us, vdd, vddh):
     def control(_):
-        return [f"tran 200n {stop_us + 1:.1f}u uic",
+        return [f"tran 1u {stop_us + 1:.1f}u uic",
                 f"meas tran charge_vdd integ i(vvdd) from={start_us}u to={stop_us}u",
                 f"meas tran charge_vddh integ i(vvddh) from={start_us}u to={stop_us}u",
                 f"meas tran done_at when v(done)={vdd / 2} rise=1",

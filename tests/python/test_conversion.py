@@ -89,3 +89,45 @@ def test_read_conversion_needs_done():
 def test_read_conversion_without_pins_fails():
     with pytest.raises(bench.BenchError):
         bench.read_conversion("end_us = 1\ndone_level = 1.2\novr_level = 0\n", 1.2, 1.0)
+
+
+class FakeNgspice:
+    """Stands in for ngspice: writes the next canned log and exit code on each call."""
+
+    def __init__(self, outcomes):
+        self.outcomes = list(outcomes)
+        self.decks = []
+
+    def __call__(self, command, cwd, stdout, stderr):
+        deck = Path(cwd) / command[-1]
+        self.decks.append(deck.read_text())
+        text, code = self.outcomes.pop(0)
+        stdout.write(text)
+
+        class Done:
+            returncode = code
+        return Done()
+
+
+def test_run_deck_retries_a_stall_with_a_smaller_step(tmp_path, monkeypatch):
+    fake = FakeNgspice([("doAnalyses: TRAN:  Timestep too small; time = 1e-4\n", 1),
+                        ("x_v = 2.5\n", 0)])
+    monkeypatch.setattr(bench.subprocess, "run", fake)
+    figures = bench.run_deck("title\ntran 1u 100u uic\n.end\n", tmp_path, "deck")
+    assert figures == {"x_v": 2.5, "attempts": 2}
+    assert "tran 1u 100u" in fake.decks[0] and "tran 0.7u 100u" in fake.decks[1]
+
+
+def test_run_deck_gives_up_after_three_stalls(tmp_path, monkeypatch):
+    stall = ("Timestep too small\n", 1)
+    monkeypatch.setattr(bench.subprocess, "run", FakeNgspice([stall, stall, stall]))
+    with pytest.raises(bench.BenchError):
+        bench.run_deck("title\ntran 1u 100u uic\n.end\n", tmp_path, "deck")
+
+
+def test_run_deck_failure_is_not_retried(tmp_path, monkeypatch):
+    fake = FakeNgspice([("Error: unknown subckt\n", 1), ("x_v = 1\n", 0)])
+    monkeypatch.setattr(bench.subprocess, "run", fake)
+    with pytest.raises(bench.BenchError):
+        bench.run_deck("title\ntran 1u 100u uic\n.end\n", tmp_path, "deck")
+    assert len(fake.decks) == 1
