@@ -12,6 +12,9 @@ import cdc_bench as bench  # noqa: E402
 
 SETTINGS = (0, 8)
 STEPS_PF = (0.5, 1.0, 1.5)
+# setting 8 has the largest load on the integrator and the largest MIM shift, so the slow and
+# fast corners run it alone to hold CI's CPU time
+CORNER_SETTINGS = {"tt": (0, 8)}
 BELOW_PF = -3.0
 CODES_PER_PF = 128
 
@@ -33,7 +36,8 @@ def main():
     corner = bench.corner_from_env()
     jobs = []
     demo = os.environ.get("CDC_DEMO") == "1"
-    for setting in SETTINGS[:1] if demo else SETTINGS:
+    settings = CORNER_SETTINGS.get(corner.name, (8,))
+    for setting in SETTINGS[:1] if demo else settings:
         base = bench.cbase_pf(setting, corner.mim_factor)
         for step in (1.0,) if demo else STEPS_PF:
             jobs.append((setting, step, base + step, f"s{setting}_p{int(step * 10):02d}"))

@@ -43,10 +43,9 @@ class Cycle:
 
 
 def frame_sequence():
-    """Warm-up packets with NINT parked, then a frame's reset, samples and break, with plate A
-    tied to VDD halfway through the break."""
+    """A frame's reset, samples and break, with plate A tied to VDD halfway through the break.
+    The mirror stays idle: its leftover current would be the same in both frames and cancel."""
     cycles = [Cycle("idle", nrst=1, arst=1)]
-    cycles += [Cycle("warm", nrst=1, hold=1, follow=1, packet=1) for _ in range(WARM_CYCLES)]
     cycles += [Cycle("reset_break", nrst=1, arst=1), Cycle("reset", nrst=1, arst=1, integ=1)]
     cycles += [Cycle(f"sample{index}", integ=1, sample=1) for index in range(1, 5)]
     cycles += [Cycle("settle_break", hold_mid=1)]

@@ -70,7 +70,7 @@ def test_pwl_edges_and_collapse():
 def test_sequences_measure_what_they_run():
     frame = discharge.frame_sequence()
     packets = discharge.packet_sequence()
-    assert [cycle.kind for cycle in frame].count("warm") == discharge.WARM_CYCLES
+    assert [cycle.kind for cycle in packets].count("warm") == discharge.WARM_CYCLES
     assert sum(cycle.sample for cycle in frame) == 4
     assert sum(cycle.packet for cycle in packets) == (discharge.WARM_CYCLES + discharge.SKIPPED_PACKETS
                                                       + discharge.MEASURED_PACKETS)
