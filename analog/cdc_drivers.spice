@@ -1,5 +1,3 @@
-* switch phases from the controller's enables and the bench clocks
-
 .subckt cdc_drivers VDD VSS PHI1 PHI2 EN_NRST EN_ARST EN_INTEG EN_SAMP EN_HOLD EN_FOLLOW EN_PKT
 + EN_STROBE NRST ARST INTEG INTEG_B HOLD_B FOLLOW FOLLOW_B PS1 PS2 PS2_B PD1 PD2 STROBE
 

@@ -10,7 +10,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-IO_SPICE = PDK / "libs.ref" / "sg13g2_io" / "spice" / "sg13g2_io.spi"
+PAD_PF = 0.263
 CONTROLLER = ROOT / "build" / "rtl" / "cdc_ctrl.vvp"
 
 CBASE_PF = [5.0 + 2.75 * setting for setting in range(9)]
@@ -182,10 +182,8 @@ def macro_deck(corner, cs_pf, pins, stop_us, title, control, saves=()):
     """Deck of the whole macro with its bench: supplies, VREF, clocks and pins through source
     resistance with real edges, and the sensor with 1 kOhm through the kit's analog pad."""
     lines = [title]
-    lines += [f".include {corner.header}", f".include {corner.netlist}"]
-    if "sg13g2_IOPadAnalog".lower() not in corner.netlist.read_text().lower():
-        lines.append(f".include {IO_SPICE}")
-    lines.append(f".include {ROOT / 'analog' / 'cdc_analog.spice'}")
+    lines += [f".include {corner.header}", f".include {corner.netlist}",
+              f".include {ROOT / 'analog' / 'cdc_analog.spice'}"]
     lines += macro_text().splitlines()
     lines += [".options method=gear reltol=1e-3",
               "",
@@ -216,10 +214,12 @@ def macro_deck(corner, cs_pf, pins, stop_us, title, control, saves=()):
             lines.append(f"v{prefix}{index} {prefix}{index}_source 0 {level}")
             lines.append(f"r{prefix}{index} {prefix}{index}_source {prefix}{index} 1k")
     lines += ["",
-              "* sensor with its series resistance, through the kit's analog pad",
+              "* sensor with its series resistance, and the load of the kit's analog pad as its",
+              "* capacitance from an AC run of sg13g2_IOPadAnalog; the pad itself stops ngspice in",
+              "* long transients (doc/notes/cdc_cbase-pad-stall.rst)",
               f"csense sensor 0 {cs_pf:.6f}p",
-              "rsense sensor pad 1k",
-              "xpad 0 vdd 0 vddh pad cs_pin sg13g2_IOPadAnalog",
+              "rsense sensor cs_pin 1k",
+              f"cpad cs_pin 0 {PAD_PF}p",
               "",
               "xdut vdd vddh 0 cs_pin vref phi1 phi2 rst_n cbase3 cbase2 cbase1 cbase0 trim3 trim2",
               "+ trim1 trim0 cbtrim3 cbtrim2 cbtrim1 cbtrim0 code9 code8 code7 code6 code5 code4",

@@ -26,26 +26,30 @@ Findings on the plan
      - Benches place Cs against the bank's value at the corner (nominal times the corner's MIM
        factor and the base trim). Every bank unit carries the 4-bit proportional trim CBTRIM
        (0.89 to 1.12 of nominal in 1.55% steps).
-     - ``conversion`` at slow and fast (code_step, min_step); CBTRIM in ``analog/cdc_cbase.spice``.
+     - ``conversion`` at slow and fast at setting 8 (code_step, min_step); the bench places Cs
+       against 27 pF times 1.1 or 0.9 and the nominal base trim; CBTRIM in ``analog/cdc_cbase.spice``.
    * - R2
      - Fixed charges (pad, NINT parasitic, mirror gate charge) add 20 to 40 codes at
        setting 0 and break the model's agreement.
      - serious
      - A pad-compensation MIM in the bank, NINT budgeted at 50 fF, a designed pedestal N0 of
        about 8 codes, all terms carried by the model.
-     - ``conversion`` code_1pf with the kit pad in place, and its printed pedestal
-       ``s0_n0_codes`` and ``s8_n0_codes``.
+     - ``conversion`` code_1pf with the kit pad in place and its printed pedestal
+       ``s0_n0_codes`` and ``s8_n0_codes``; ``discharge`` prints Cint's share of NINT's
+       capacitance (``cint_share``), from which NINT's own capacitance follows.
    * - R3
      - A full 4 pF at setting 8 needs exactly 512 packets and would read OVR.
      - serious
      - The count runs to 528 packets in a 536-cycle frame and the pedestal places a setting's
        4 pF on about codes 8 to 520.
-     - Controller test ``make test-rtl`` (stop after 527 and 528 packets, OVR with no crossing).
+     - Controller test ``make test-rtl`` (stop after 527 and 528 packets, OVR with no crossing);
+       ``power`` converts Cb + 3.9 pF and prints the frame's code.
    * - R4
      - The boosted OTA left 13 to 15% of each sample unsettled at slow.
      - serious
      - Boost sized for four time constants at slow, applied in PHI2 of the sample cycles.
-     - ``ota_pm`` prints the boost gm from its operating point; ``conversion`` code_step at slow.
+     - ``ota_pm`` prints the boost gm from its operating point (gm_boost_us, 77.6 at slow);
+       ``conversion`` code_step at slow.
    * - R5
      - The power row left out the controller.
      - serious
@@ -55,8 +59,10 @@ Findings on the plan
      - The discharge row as planned needed hours of CPU, and its bench injected an ideal
        current into NINT.
      - serious
-     - Full scale is the ratio of a sampling step through the real bank to a 16-packet step,
-       with TRIM taken from the trim law and checked once more.
+     - Full scale is the ratio of the sampling step through the real bank (two frames with
+       sensors 1 pF apart) to a 16-packet step, with TRIM taken from the trim law and checked
+       once more. The bench drives the chain's switch phases itself, so a sample costs four
+       short runs instead of whole conversions.
      - ``discharge``; CPU time of every bench in the README.
    * - R7
      - The mirror charge and the VREF charge were missing from the power budget.
@@ -96,13 +102,15 @@ Second set of cases
    * - 1
      - OTA offset times Cs + Cb adds up to 74 codes at setting 8 and pushes 31 pF into OVR.
      - serious
-     - Not built yet. Chopping the OTA across the four samples is the planned fix.
+     - Still open. The conversion bench shows the term: the pedestal at setting 8 is larger than
+       at setting 0. Chopping the OTA across the four samples is the planned fix.
      - Listed in ``signoff/pending`` (key ``offset_chop``).
    * - 2
      - A 4-bit CBTRIM step cannot hold both 5 pF and 31 pF inside the code range on every die.
      - serious
-     - Not built yet. A finer base trim with a joint budget of trim step, gain residue and
-       pedestal spread is planned.
+     - Still open. A finer base trim with a joint budget of trim step, gain residue and
+       pedestal spread is planned; the trim procedure that would check 5 pF and 31 pF is not
+       built.
      - Listed in ``signoff/pending`` (key ``cbtrim_range``).
    * - 3
      - The mirror's start-up charge depends on the previous code.
@@ -114,10 +122,13 @@ Second set of cases
    * - 4
      - A setting above the sensor drives NINT about 0.5 V above VDD.
      - serious
-     - NINT is parked at VREF as soon as the count stops. The case has no bench yet.
-     - Listed in ``signoff/pending`` (key ``nint_overdrive``).
+     - NINT is parked at VREF as soon as the count stops, so the overdrive lasts until the first
+       check instead of the whole frame. The conversion bench runs the case (setting 8 with the
+       sensor 3 pF below its base) and prints the code and NINT's peak.
+     - Rows ``below_range`` and ``nint_below_range`` of ``signoff/cdc.toml``.
    * - 5
      - The supply bench at Cb + 1 pF sees a quarter of the full-scale error.
      - minor
-     - Not built yet.
-     - Listed in ``signoff/pending`` (key ``supply_full_scale``).
+     - The supply bench scales the code shift at 1 pF by four to the top of the range and
+       prints that as code_shift.
+     - ``supply`` (code_shift and code_shift_1pf).

@@ -12,3 +12,9 @@ The switches at CS in cdc_cbase now take their gates from weak inverters (0.15/6
 edges of about 7 ns. The change also lowers the switching charge on the sensor line. At a relative
 tolerance of 1e-4 the run still stopped at the same point, so the whole-converter benches run at
 1e-3, where it passes.
+
+Longer runs still stopped, at other times and on the pad's large diodes (``sg13g2_DCNDiode``)
+as well, at the slow and fast corners even with the smaller steps of a retry. The
+whole-converter benches therefore load CS with the pad's capacitance, 0.263 pF from an AC run of
+sg13g2_IOPadAnalog at 0.15 V and typical, as a bench capacitor. The pad's leakage (54 pA at
+0.15 V and 27 C in the same run) is left out; CS sees it only while it is sampled.
