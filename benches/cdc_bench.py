@@ -123,14 +123,14 @@ def spiceinit_text():
     return "\n".join(lines) + "\n"
 
 
-RETRY_STEPS = ("1u", "0.7u", "0.45u")
+RETRY_STEPS = ("1u", "0.7u", "0.45u", "0.3u")
 
 
 def run_deck(deck_text, folder, name):
     """Runs one deck in its own folder and returns the printed figures; an ngspice failure or a
     missing result raises. A run that stops on "timestep too small" is run again with a smaller
-    largest step, at most twice: the kit pad's diodes stop ngspice on some step sequences and
-    not on others (doc/notes/cdc_cbase-pad-stall.rst)."""
+    largest step, at most three times: the comparator's decisions stop ngspice on some step sequences
+    and not on others (doc/notes/bench-comparator-stall.rst)."""
     folder = Path(folder) / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit_text())
@@ -261,8 +261,9 @@ def conversion_control(vdd):
                 f"meas tran done_at when v(done)={vdd / 2} rise=1",
                 "let stop_strobe = done_at - 2u",
                 "let last_strobe = done_at - 10u",
-                "meas tran stop_margin find v(xdut.xanalog.nint, xdut.xanalog.platea) at=$&stop_strobe",
-                "meas tran last_margin find v(xdut.xanalog.nint, xdut.xanalog.platea) at=$&last_strobe",
+                "let margin = v(xdut.xanalog.nint) - v(xdut.xanalog.platea)",
+                "meas tran stop_margin find margin at=$&stop_strobe",
+                "meas tran last_margin find margin at=$&last_strobe",
                 "let stop_margin_mv = stop_margin * 1000",
                 "let last_margin_mv = last_margin * 1000",
                 "echo \"stop_margin_mv = $&stop_margin_mv\"",

@@ -58,7 +58,7 @@ def packet_sequence():
     cycles = [Cycle("idle", nrst=1, arst=1)]
     cycles += [Cycle("warm", nrst=1, arst=1, follow=1, packet=1) for _ in range(WARM_CYCLES)]
     cycles += [Cycle("lift", follow=1, hold_mid=1)]
-    cycles += [Cycle(f"packet{index}", hold=1, follow=1, packet=1, strobe=1)
+    cycles += [Cycle(f"packet{index}", hold=1, follow=1, packet=1)
                for index in range(1, SKIPPED_PACKETS + MEASURED_PACKETS + 1)]
     return cycles
 
@@ -184,6 +184,8 @@ def deck(corner, trim, cycles, offset_pf):
               " cdc_integrator",
               "xcore vdd vddh 0 vref inm outa nint follow follow_b pd1 pd2 ps2 ps2_b ibn_ota ibn_bst"
               " ibn_cas trim0 trim1 trim2 trim3 cdc_core",
+              "* the comparator loads NINT but is not strobed: its decisions stopped ngspice at the slow",
+              "* corner, and its net kickback is measured by the comparator bench",
               "xcomparator vdd 0 nint platea strobe comp cdc_comparator",
               "xbias vdd vddh 0 ps2 ps2_b ibn_ota ibn_bst ibn_cas cdc_bias",
               "* controller pin load",
@@ -210,6 +212,17 @@ def pick_trim(full_scale_at_8):
         raise bench.BenchError(f"full scale {full_scale_at_8} is no positive number")
     return min(range(16), key=lambda trim: abs(full_scale_at_8 * trim_factor(8) / trim_factor(trim)
                                                - TARGET_CODES))
+
+
+def next_trim(trim, checked):
+    """The neighbouring code worth one more check: the one that moves full scale toward 512,
+    when the checked code misses by more than half a step, since the trim units' own mismatch
+    bends the law."""
+    half_step = checked * (1 / 32) / trim_factor(trim) / 2
+    if abs(checked - TARGET_CODES) <= half_step:
+        return None
+    neighbour = trim + 1 if checked > TARGET_CODES else trim - 1
+    return neighbour if 0 <= neighbour <= 15 else None
 
 
 def sampling_terms(low, high):
@@ -252,11 +265,20 @@ def main():
     trim = pick_trim(untrimmed)
     second = run(corner, "check", trim, packet_sequence(), SENSOR_OFFSET_PF)
     trimmed = full_scale(per_pf, share, packet_step(second))
+    checks = 2
+    neighbour = next_trim(trim, trimmed)
+    if neighbour is not None:
+        third = run(corner, "check_neighbour", neighbour, packet_sequence(), SENSOR_OFFSET_PF)
+        other = full_scale(per_pf, share, packet_step(third))
+        checks = 3
+        if abs(other - TARGET_CODES) < abs(trimmed - TARGET_CODES):
+            trim, second, trimmed = neighbour, third, other
     print(f"frame_rise_mv_per_pf = {per_pf * 1e3:.5f}")
     print(f"cint_share = {share:.5f}")
     print(f"packet_step_mv_trim8 = {packet_step(first) * 1e3:.5f}")
     print(f"full_scale_trim8 = {untrimmed:.2f}")
     print(f"trim_code = {trim}")
+    print(f"trim_checks = {checks}")
     print(f"packet_step_mv = {packet_step(second) * 1e3:.5f}")
     print(f"full_scale = {trimmed:.2f}")
 

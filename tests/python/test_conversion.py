@@ -118,9 +118,9 @@ def test_run_deck_retries_a_stall_with_a_smaller_step(tmp_path, monkeypatch):
     assert "tran 1u 100u" in fake.decks[0] and "tran 0.7u 100u" in fake.decks[1]
 
 
-def test_run_deck_gives_up_after_three_stalls(tmp_path, monkeypatch):
+def test_run_deck_gives_up_after_its_last_step(tmp_path, monkeypatch):
     stall = ("Timestep too small\n", 1)
-    monkeypatch.setattr(bench.subprocess, "run", FakeNgspice([stall, stall, stall]))
+    monkeypatch.setattr(bench.subprocess, "run", FakeNgspice([stall] * len(bench.RETRY_STEPS)))
     with pytest.raises(bench.BenchError):
         bench.run_deck("title\ntran 1u 100u uic\n.end\n", tmp_path, "deck")
 

@@ -99,3 +99,13 @@ def test_no_two_switch_phases_overlap():
         for a in high_intervals(waves[first]):
             for b in high_intervals(waves[second]):
                 assert a[1] <= b[0] or b[1] <= a[0], (first, second, a, b)
+
+
+def test_next_trim_direction_and_bounds():
+    # at code 8 a step is 1/32 of 1.0, about 16 codes at 512
+    assert discharge.next_trim(8, 512) is None
+    assert discharge.next_trim(8, 519) is None
+    assert discharge.next_trim(8, 530) == 9
+    assert discharge.next_trim(8, 490) == 7
+    assert discharge.next_trim(15, 540) is None
+    assert discharge.next_trim(0, 480) is None
