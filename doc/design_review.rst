@@ -34,7 +34,8 @@ Findings on the plan
      - serious
      - A pad-compensation MIM in the bank, NINT budgeted at 50 fF, a designed pedestal N0 of
        about 8 codes, all terms carried by the model.
-     - ``conversion`` code_1pf with the kit pad in place and its printed pedestal
+     - ``conversion`` code_1pf with the kit pad's capacitance on CS (the pad itself stops ngspice
+       in long transients, doc/notes/cdc_cbase-pad-stall.rst) and its printed pedestal
        ``s0_n0_codes`` and ``s8_n0_codes``; ``discharge`` prints Cint's share of NINT's
        capacitance (``cint_share``), from which NINT's own capacitance follows.
    * - R3

@@ -32,7 +32,32 @@ SystemVerilog that runs inside every transistor deck through ngspice's d_cosim.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the transistor schematics in ngspice (no layout exists yet), made
+by `signoff sim signoff/cdc.toml BENCH --corner C` on this machine, with the bench named in the
+row. The model, logic and flow rows are not built yet. Corners: tt (1.2 V, 3.3 V, 27 C), slow (ss,
+1.08 V, 3.0 V, 0 C, MIM +10%), fast (ff, 1.32 V, 3.6 V, 70 C, MIM -10%).
+
+| Row (bench) | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| convert_typ, code at Cbase + 1 pF (conversion) | 96 to 160 | TT_CODE | 108 (setting 8) | not judged |
+| code_step, + 0.5 to + 1.5 pF (conversion) | 96 to 160 | TT_STEP | 96 (setting 8) | **61** (setting 8) |
+| monotonic, least step (conversion) | at least 1 | TT_MIN | 47 | 30 |
+| full_scale after the mirror trim, 40 samples (discharge) | 496.64 to 527.36 | TT_FS | **434 to 522**, 22 outside | **351** (nominal sample) |
+| pm_integrating (ota_pm) | at least 55 deg | 90.2 | 90.0 | 92.1 |
+| pm_discharge, worst of 10/20/40 nA at X (ota_pm) | at least 55 deg | 68.3 | 72.0 | 82.1 |
+| startup, worse ramp order (startup) | at most 100 us | 2.85 | 8.45 | 2.13 |
+| power, both supplies and the controller (power) | at most 0.6 uW | TT_POWER | not judged | not judged |
+| supply_shift, stretch (supply) | at most 3 codes | **4** at full scale (1 at 1 pF) | not judged | not judged |
+| below_range, code with Cs 3 pF under Cbase (conversion) | at most 0 | TT_BELOW | 0 | 0 |
+| nint_below_range, NINT peak in that case (conversion) | at most 1.45 V | TT_NINT | 1.26 | **1.55** |
+| comparator offset / decisions / energy / kickback (comparator) | 2 mV / 0 / 100 fJ / 0.5 fC | -0.15 / 0 / 86 / -0.03 | -0.03 / 0 / 60 / -0.02 | **bench prints nothing** |
+| inl, overlap, resolution, agreement (model) | | not built | | |
+| logic_bench, logic_reset (logic), flow_setup, flow_hold, flow_violations (flow) | | not built | | |
+
+Figures in bold miss their limit and stand in `signoff/pending` with their cause. The boost gm of
+the OTA's input pair is 104.6 uS at tt and 77.6 uS at slow against 68 uS needed (ota_pm). At tt the
+discharge bench's nominal sample needs TRIM 5 and reads 512.3 codes; three mismatch samples read
+504 to 519.
 
 ## Tools
 
@@ -53,6 +78,24 @@ On a fresh machine with the tools above:
     make test    # what CI runs: controller test, measurement tests, signoff run
 
 `.ci/run` installs the Python packages, checks the tools and runs `make test`.
+
+## CPU time
+
+Measured on this machine (8 cores) with `signoff sim` at one corner, schematic. A whole-converter
+cycle of 8 us costs about 4 s of CPU at tt, because every MOS is a PSP model through OSDI and the
+controller's events and the clock edges each force short time steps.
+
+| Bench | CPU | Wall |
+|---|---|---|
+| conversion, tt (two settings, seven conversions) | CONV_TT | |
+| conversion, slow (setting 8, four conversions, retries included) | 35 min | 16 min |
+| conversion, fast (setting 8, four conversions) | 23 min | 12 min |
+| discharge, 40 samples at slow | 44 min | 7 min on 6 cores |
+| power, tt (one whole frame) | POWER_CPU | |
+| supply, tt (two conversions) | 21 min | 11 min |
+| ota_pm, startup, comparator (each, one corner) | under 1 min | |
+
+The whole of CI took CI_WALL on this machine.
 
 ## Layout of the project
 
