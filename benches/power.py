@@ -1,6 +1,12 @@
-"""Power at typical, converting continuously: one whole frame at Cbase plus 3.9 pF (setting 0)
-from both supplies, plus the controller from OpenSTA on its mapped netlist with that frame's
-activity."""
+"""Power at typical, converting continuously: the energy of a frame at Cbase plus 3.9 pF, made of
+the energies of its kinds of cycle, measured on the transistors, plus the controller from
+OpenSTA on its mapped netlist with that frame's activity.
+
+A frame is the same eight cycles of reset, samples and settle, then counting cycles until the
+stop and parked packet cycles to its end, and every cycle of a kind repeats the same switching.
+One short conversion near the bottom of the range shows all three kinds, so the frame at
+Cbase plus 3.9 pF is their sum with 507 counting cycles. The whole-frame transient would take
+an hour and stopped twice on the comparator's decisions."""
 
 import os
 import sys
@@ -10,9 +16,14 @@ import cdc_bench as bench  # noqa: E402
 import controller_power  # noqa: E402
 
 STEP_PF = 3.9
+SHORT_STEP_PF = 0.25
 CODES_PER_PF = 128
 FRAME_CYCLES = 536
 PRIME_CYCLES = 16
+FIXED_CYCLES = 8
+COUNT_WINDOW = (10, 26)
+PARKED_AFTER_STOP = 4
+PARKED_CYCLES = 16
 
 
 def frame_window_us(pins):
@@ -23,44 +34,88 @@ def frame_window_us(pins):
     return start, start + FRAME_CYCLES * bench.CYCLE_US
 
 
-def power_control(start_us, stop_us, vdd, vddh):
+def windows_us(start_us, short_code):
+    """The three measuring windows, as (first cycle, cycles) of the frame: the fixed cycles,
+    counting cycles well before the stop, and parked cycles after it."""
+    stop_cycle = FIXED_CYCLES + short_code
+    counting = (COUNT_WINDOW[0], COUNT_WINDOW[1] - COUNT_WINDOW[0])
+    if stop_cycle < COUNT_WINDOW[1] + 2:
+        raise bench.BenchError(f"the short conversion stopped at code {short_code}, inside the counting window")
+    parked = (stop_cycle + PARKED_AFTER_STOP, PARKED_CYCLES)
+    return {"fixed": (0, FIXED_CYCLES), "counting": counting, "parked": parked}
+
+
+def frame_energy(fixed, counting, parked, code):
+    """Energy of a whole frame that stops at code, from each kind's energy a cycle: the fixed
+    cycles, code counting cycles and the parked rest."""
+    if not 0 <= code <= FRAME_CYCLES - FIXED_CYCLES:
+        raise bench.BenchError(f"code {code} does not fit a frame")
+    return FIXED_CYCLES * fixed + code * counting + (FRAME_CYCLES - FIXED_CYCLES - code) * parked
+
+
+def check_windows(windows, short_code):
+    """The counting window must end before the short conversion's stop, and the parked window
+    start after it."""
+    stop_cycle = FIXED_CYCLES + short_code
+    first, cycles = windows["counting"]
+    if first + cycles > stop_cycle:
+        raise bench.BenchError(f"the count stopped at code {short_code}, inside the counting window")
+    if windows["parked"][0] <= stop_cycle:
+        raise bench.BenchError(f"the count stopped at code {short_code}, after the parked window began")
+
+
+def energy_control(start_us, windows, stop_us, vdd, vddh):
     def control(_):
-        return [f"tran 1u {stop_us + 1:.1f}u uic",
-                f"meas tran charge_vdd integ i(vvdd) from={start_us}u to={stop_us}u",
-                f"meas tran charge_vddh integ i(vvddh) from={start_us}u to={stop_us}u",
-                f"meas tran done_at when v(done)={vdd / 2} rise=1",
-                f"let analog_uw = -(charge_vdd * {vdd} + charge_vddh * {vddh})"
-                f" / {(stop_us - start_us) * 1e-6} * 1e6",
-                f"let vdd_uw = -charge_vdd * {vdd} / {(stop_us - start_us) * 1e-6} * 1e6",
-                f"let vddh_uw = -charge_vddh * {vddh} / {(stop_us - start_us) * 1e-6} * 1e6",
-                "echo \"analog_uw = $&analog_uw\"",
-                "echo \"vdd_uw = $&vdd_uw\"",
-                "echo \"vddh_uw = $&vddh_uw\"",
-                "echo \"done_at_us = $&done_at\""]
+        lines = [f"tran 1u {stop_us:.1f}u uic"]
+        for name, (first, cycles) in windows.items():
+            low = start_us + first * bench.CYCLE_US
+            high = low + cycles * bench.CYCLE_US
+            lines += [f"meas tran q_{name}_vdd integ i(vvdd) from={low}u to={high}u",
+                      f"meas tran q_{name}_vddh integ i(vvddh) from={low}u to={high}u",
+                      f"let e_{name} = -(q_{name}_vdd * {vdd} + q_{name}_vddh * {vddh}) / {cycles}",
+                      f"let e_{name}_vddh = -q_{name}_vddh * {vddh} / {cycles}",
+                      f"echo \"e_{name}_j = $&e_{name}\"",
+                      f"echo \"e_{name}_vddh_j = $&e_{name}_vddh\""]
+        lines += [f"meas tran done_at when v(done)={vdd / 2} rise=1",
+                  "echo \"done_at_us = $&done_at\""]
+        return lines
     return control
 
 
 def main():
     corner = bench.corner_from_env()
     pins = bench.Pins(cbase=0)
-    start_us, stop_us = frame_window_us(pins)
-    cs_pf = bench.cbase_pf(0, corner.mim_factor) + STEP_PF
-    deck = bench.macro_deck(corner, cs_pf, pins, stop_us, "power frame",
-                            power_control(start_us, stop_us, corner.vdd, corner.vddh))
-    figures = bench.run_deck(deck, corner.folder, "frame")
-    for name in ("analog_uw", "vdd_uw", "vddh_uw", "done_at_us"):
-        if name not in figures:
-            raise bench.BenchError(f"{name} was not measured")
-    code = int(round(figures["done_at_us"] * 1e6 - start_us) / bench.CYCLE_US) - 8
-    if not 0 <= code <= 528:
-        raise bench.BenchError(f"the frame stopped at code {code}")
+    start_us, _ = frame_window_us(pins)
+    expected_short = int(CODES_PER_PF * SHORT_STEP_PF) + 8
+    windows = windows_us(start_us, expected_short)
+    last_cycle = max(first + cycles for first, cycles in windows.values())
+    stop_us = start_us + (last_cycle + 1) * bench.CYCLE_US
+    cs_pf = bench.cbase_pf(0, corner.mim_factor) + SHORT_STEP_PF
+    deck = bench.macro_deck(corner, cs_pf, pins, stop_us, "power by kind of cycle",
+                            energy_control(start_us, windows, stop_us, corner.vdd, corner.vddh))
+    figures = bench.run_deck(deck, corner.folder, "cycles")
+    names = [f"e_{name}_j" for name in windows] + [f"e_{name}_vddh_j" for name in windows]
+    missing = [name for name in names + ["done_at_us"] if name not in figures]
+    if missing:
+        raise bench.BenchError(f"not measured: {', '.join(missing)}")
+    short_code = int(round((figures["done_at_us"] * 1e6 - start_us) / bench.CYCLE_US)) - FIXED_CYCLES
+    check_windows(windows, short_code)
+    code = int(round(CODES_PER_PF * STEP_PF)) + 8
+    fixed, counting, parked = (figures[f"e_{name}_j"] for name in ("fixed", "counting", "parked"))
+    frame_s = FRAME_CYCLES * bench.CYCLE_US * 1e-6
+    analog_uw = frame_energy(fixed, counting, parked, code) / frame_s * 1e6
+    vddh_uw = frame_energy(*(figures[f"e_{name}_vddh_j"] for name in ("fixed", "counting", "parked")),
+                           code) / frame_s * 1e6
     controller_uw = controller_power.controller_power_uw(corner.folder / "controller", code)
-    print(f"analog_uw = {figures['analog_uw']:.5f}")
-    print(f"vdd_uw = {figures['vdd_uw']:.5f}")
-    print(f"vddh_uw = {figures['vddh_uw']:.5f}")
-    print(f"controller_uw = {controller_uw:.5f}")
-    print(f"total_uw = {figures['analog_uw'] + controller_uw:.5f}")
+    print(f"short_code = {short_code}")
+    print(f"cycle_fixed_pj = {fixed * 1e12:.4f}")
+    print(f"cycle_counting_pj = {counting * 1e12:.4f}")
+    print(f"cycle_parked_pj = {parked * 1e12:.4f}")
     print(f"frame_code = {code}")
+    print(f"analog_uw = {analog_uw:.5f}")
+    print(f"vddh_uw = {vddh_uw:.5f}")
+    print(f"controller_uw = {controller_uw:.5f}")
+    print(f"total_uw = {analog_uw + controller_uw:.5f}")
 
 
 if __name__ == "__main__":

@@ -51,3 +51,27 @@ def test_supply_shift_needs_both_supplies():
         supply.shift_figures({3.0: 130})
     with pytest.raises(bench.BenchError):
         supply.shift_figures({3.0: 130, 3.3: 131})
+
+
+def test_frame_energy_known_answer():
+    # 8 fixed cycles of 10, 507 counting of 2 and 21 parked of 1
+    assert power.frame_energy(10.0, 2.0, 1.0, 507) == pytest.approx(80 + 1014 + 21)
+    assert power.frame_energy(10.0, 2.0, 1.0, 0) == pytest.approx(80 + 528)
+    with pytest.raises(bench.BenchError):
+        power.frame_energy(10.0, 2.0, 1.0, 529)
+
+
+def test_frame_energy_kinds_not_swapped():
+    more_counting = power.frame_energy(1.0, 3.0, 1.0, 507)
+    more_parked = power.frame_energy(1.0, 1.0, 3.0, 507)
+    assert more_counting > more_parked
+
+
+def test_windows_checked_against_the_stop():
+    windows = power.windows_us(148.0, 40)
+    power.check_windows(windows, 40)
+    power.check_windows(windows, 36)
+    with pytest.raises(bench.BenchError):
+        power.check_windows(windows, 15)
+    with pytest.raises(bench.BenchError):
+        power.check_windows(windows, 45)

@@ -46,7 +46,7 @@ row. The model, logic and flow rows are not built yet. Corners: tt (1.2 V, 3.3 V
 | pm_integrating (ota_pm) | at least 55 deg | 90.2 | 90.0 | 92.1 |
 | pm_discharge, worst of 10/20/40 nA at X (ota_pm) | at least 55 deg | 68.3 | 72.0 | 82.1 |
 | startup, worse ramp order (startup) | at most 100 us | 2.85 | 8.45 | 2.13 |
-| power, both supplies and the controller (power) | at most 0.6 uW | TT_POWER | not judged | not judged |
+| power, both supplies and the controller (power) | at most 0.6 uW | 0.351 (analog 0.226, of which 0.029 from 3.3 V, controller 0.125) | not judged | not judged |
 | supply_shift, stretch (supply) | at most 3 codes | **4** at full scale (1 at 1 pF) | not judged | not judged |
 | below_range, code with Cs 3 pF under Cbase (conversion) | at most 0 | TT_BELOW | 0 | 0 |
 | nint_below_range, NINT peak in that case (conversion) | at most 1.45 V | TT_NINT | 1.26 | **1.55** |
@@ -91,9 +91,14 @@ controller's events and the clock edges each force short time steps.
 | conversion, slow (setting 8, four conversions, retries included) | 35 min | 16 min |
 | conversion, fast (setting 8, four conversions) | 23 min | 12 min |
 | discharge, 40 samples at slow | 44 min | 7 min on 6 cores |
-| power, tt (one whole frame) | POWER_CPU | |
+| power, tt (one short conversion, see below) | 4.4 min | 4.4 min |
 | supply, tt (two conversions) | 21 min | 11 min |
 | ota_pm, startup, comparator (each, one corner) | under 1 min | |
+
+The power row is the energy of a frame that stops at code 507, summed from the energy of each
+kind of cycle (fixed, counting, parked) measured in one short conversion, because a whole-frame
+transient took over an hour and stopped twice on comparator decisions. The controller's part
+comes from OpenSTA on the Yosys-mapped netlist with a frame's activity from Icarus.
 
 The whole of CI took CI_WALL on this machine.
 
