@@ -51,7 +51,7 @@ def main():
         result = bench.convert(corner, cs_pf, pins, name, max(0, int(CODES_PER_PF * step * 1.2)) + 20)
         return setting, step, name, result
 
-    workers = int(os.environ.get("CDC_BENCH_JOBS", "4"))
+    workers = int(os.environ.get("CDC_BENCH_JOBS", "7"))
     codes = {}
     with ThreadPoolExecutor(max_workers=workers) as pool:
         for setting, step, name, result in pool.map(run, jobs):
