@@ -54,8 +54,10 @@ Findings on the plan
    * - R5
      - The power row left out the controller.
      - serious
-     - The power bench adds the controller's power from OpenSTA on the mapped netlist.
-     - ``power`` (analog_uw, controller_uw, total_uw).
+     - The power bench adds the controller's power from OpenSTA on the mapped netlist, with the
+       frame's activity from Icarus; the controller's flip-flops are clock-gated with the kit's
+       ICG (0.31 uW before, 0.125 uW after).
+     - ``power`` (analog_uw, controller_uw, total_uw: 0.351 uW at tt).
    * - R6
      - The discharge row as planned needed hours of CPU, and its bench injected an ideal
        current into NINT.
@@ -131,5 +133,5 @@ Second set of cases
      - The supply bench at Cb + 1 pF sees a quarter of the full-scale error.
      - minor
      - The supply bench scales the code shift at 1 pF by four to the top of the range and
-       prints that as code_shift.
+       prints that as code_shift (0 codes at tt in CI).
      - ``supply`` (code_shift and code_shift_1pf).

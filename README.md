@@ -33,31 +33,37 @@ SystemVerilog that runs inside every transistor deck through ngspice's d_cosim.
 ## Results
 
 Every figure below comes from the transistor schematics in ngspice (no layout exists yet), made
-by `signoff sim signoff/cdc.toml BENCH --corner C` on this machine, with the bench named in the
-row. The model, logic and flow rows are not built yet. Corners: tt (1.2 V, 3.3 V, 27 C), slow (ss,
+by `signoff run signoff/cdc.toml` in CI on this machine or, for the conversions, by
+`signoff sim signoff/cdc.toml conversion --corner C`, with the bench named in the row. The model, logic and flow rows are not built yet. Corners: tt (1.2 V, 3.3 V, 27 C), slow (ss,
 1.08 V, 3.0 V, 0 C, MIM +10%), fast (ff, 1.32 V, 3.6 V, 70 C, MIM -10%).
 
 | Row (bench) | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| convert_typ, code at Cbase + 1 pF (conversion) | 96 to 160 | TT_CODE | 108 (setting 8) | not judged |
-| code_step, + 0.5 to + 1.5 pF (conversion) | 96 to 160 | TT_STEP | 96 (setting 8) | **61** (setting 8) |
-| monotonic, least step (conversion) | at least 1 | TT_MIN | 47 | 30 |
-| full_scale after the mirror trim, 40 samples (discharge) | 496.64 to 527.36 | TT_FS | **434 to 522**, 22 outside | **351** (nominal sample) |
+| convert_typ, code at Cbase + 1 pF (conversion) | 96 to 160 | 121 (setting 0), 125 (setting 8) | 108 (setting 8) | not judged |
+| code_step, + 0.5 to + 1.5 pF (conversion) | 96 to 160 | 114 (setting 0), 110 (setting 8) | 96 (setting 8) | **61** (setting 8) |
+| monotonic, least step (conversion) | at least 1 | 57 (setting 0), 54 (setting 8) | 47 | 30 |
+| full_scale after the mirror trim, 40 samples (discharge) | 496.64 to 527.36 | 503 to 522 | **434 to 522**, 22 outside | **280 to 464**, all outside |
 | pm_integrating (ota_pm) | at least 55 deg | 90.2 | 90.0 | 92.1 |
 | pm_discharge, worst of 10/20/40 nA at X (ota_pm) | at least 55 deg | 68.3 | 72.0 | 82.1 |
 | startup, worse ramp order (startup) | at most 100 us | 2.85 | 8.45 | 2.13 |
 | power, both supplies and the controller (power) | at most 0.6 uW | 0.351 (analog 0.226, of which 0.029 from 3.3 V, controller 0.125) | not judged | not judged |
-| supply_shift, stretch (supply) | at most 3 codes | **4** at full scale (1 at 1 pF) | not judged | not judged |
-| below_range, code with Cs 3 pF under Cbase (conversion) | at most 0 | TT_BELOW | 0 | 0 |
-| nint_below_range, NINT peak in that case (conversion) | at most 1.45 V | TT_NINT | 1.26 | **1.55** |
+| supply_shift, stretch (supply) | at most 3 codes | 0 at full scale (0 at 1 pF) | not judged | not judged |
+| below_range, code with Cs 3 pF under Cbase (conversion) | at most 0 | 0 | 0 | 0 |
+| nint_below_range, NINT peak in that case (conversion) | at most 1.45 V | 1.42 | 1.26 | **1.55** |
 | comparator offset / decisions / energy / kickback (comparator) | 2 mV / 0 / 100 fJ / 0.5 fC | -0.15 / 0 / 86 / -0.03 | -0.03 / 0 / 60 / -0.02 | **bench prints nothing** |
 | inl, overlap, resolution, agreement (model) | | not built | | |
 | logic_bench, logic_reset (logic), flow_setup, flow_hold, flow_violations (flow) | | not built | | |
 
 Figures in bold miss their limit and stand in `signoff/pending` with their cause. The boost gm of
-the OTA's input pair is 104.6 uS at tt and 77.6 uS at slow against 68 uS needed (ota_pm). At tt the
-discharge bench's nominal sample needs TRIM 5 and reads 512.3 codes; three mismatch samples read
-504 to 519.
+the OTA's input pair is 104.6 uS at tt and 77.6 uS at slow against 68 uS needed (ota_pm). The
+sensor in every bench is a bench capacitor with 1 kOhm in series, and CS also carries the kit
+pad's capacitance, 0.263 pF from an AC run of sg13g2_IOPadAnalog, as a bench capacitor, because
+the pad's diodes stop ngspice in long transients (doc/notes/cdc_cbase-pad-stall.rst).
+
+The conversion bench also prints NINT against plate A at the strobe that stopped the count and
+at the one before. At tt these read -0.4 to -0.5 mV and -1.3 mV at setting 0, and +1.8 and
++0.9 mV at setting 8, so the comparator in the macro decides within about 2 mV (2.5 codes) of
+the crossing, against the 0.15 mV offset of its own bench; the model will have to carry this.
 
 ## Tools
 
@@ -87,7 +93,7 @@ controller's events and the clock edges each force short time steps.
 
 | Bench | CPU | Wall |
 |---|---|---|
-| conversion, tt (two settings, seven conversions) | CONV_TT | |
+| conversion, tt (two settings, seven conversions, one retry) | 59 min | 17 min |
 | conversion, slow (setting 8, four conversions, retries included) | 35 min | 16 min |
 | conversion, fast (setting 8, four conversions) | 23 min | 12 min |
 | discharge, 40 samples at slow | 44 min | 7 min on 6 cores |
@@ -100,7 +106,10 @@ kind of cycle (fixed, counting, parked) measured in one short conversion, becaus
 transient took over an hour and stopped twice on comparator decisions. The controller's part
 comes from OpenSTA on the Yosys-mapped netlist with a frame's activity from Icarus.
 
-The whole of CI took CI_WALL on this machine.
+A first run of the whole CI stopped after 47 minutes (262 CPU-minutes) when the conversions at tt
+and slow passed the bench's 30-minute limit, while the cores were shared by all corners and 120
+discharge samples; every other row had its figure by then. The limit is now 150 minutes, and
+the whole run is expected to take 60 to 80 minutes on this machine.
 
 ## Layout of the project
 
