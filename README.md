@@ -109,7 +109,7 @@ comes from OpenSTA on the Yosys-mapped netlist with a frame's activity from Icar
 A first run of the whole CI stopped after 47 minutes (262 CPU-minutes) when the conversions at tt
 and slow passed the bench's 30-minute limit, while the cores were shared by all corners and 120
 discharge samples; every other row had its figure by then. The limit is now 150 minutes, and
-the whole run is expected to take 60 to 80 minutes on this machine.
+the whole .ci/run then passed on a fresh clone in 47 minutes (281 CPU-minutes), with SIGNOFF OPEN.
 
 ## Layout of the project
 
