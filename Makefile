@@ -27,8 +27,14 @@ signoff: rtl
 
 test: rtl test-rtl test-python signoff
 
+# signoff reports the rows that one conversion does not measure, so its status is not the
+# demo's; the sentence file exists only if the conversion ran to DONE
 demo: rtl
-	CDC_DEMO=1 signoff sim signoff/cdc.toml conversion --corner tt
+	rm -f $(BUILD)/demo/demo.txt
+	mkdir -p $(BUILD)/demo
+	-CDC_DEMO=1 CDC_DEMO_OUT=$(abspath $(BUILD)/demo/demo.txt) signoff sim signoff/cdc.toml \
+		conversion --corner tt --out $(BUILD)/demo/run > $(BUILD)/demo/signoff.log 2>&1
+	@cat $(BUILD)/demo/demo.txt
 
 clean:
 	rm -rf $(BUILD)

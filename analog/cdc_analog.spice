@@ -1,12 +1,12 @@
-.subckt cdc_analog VDD VDDH VSS CS VREF PHI1 PHI2 TRIM3 TRIM2 TRIM1 TRIM0 CBTRIM3 CBTRIM2 CBTRIM1
-+ CBTRIM0 SEL3 SEL2 SEL1 SEL0 EN_NRST EN_ARST EN_INTEG EN_SAMP EN_HOLD EN_FOLLOW EN_PKT EN_STROBE
-+ COMP
+.subckt cdc_analog VDD VDDH VSS CS VREF PHI1 PHI2 TRIM3 TRIM2 TRIM1 TRIM0 CBTRIM5 CBTRIM4 CBTRIM3
++ CBTRIM2 CBTRIM1 CBTRIM0 SEL3 SEL2 SEL1 SEL0 EN_NRST EN_ARST EN_INTEG EN_SAMP EN_HOLD EN_FOLLOW
++ EN_PKT EN_STROBE COMP
 
 xdrivers VDD VSS PHI1 PHI2 EN_NRST EN_ARST EN_INTEG EN_SAMP EN_HOLD EN_FOLLOW EN_PKT EN_STROBE
 + nrst arst integ integ_b hold_b follow follow_b ps1 ps2 ps2_b pd1 pd2 strobe cdc_drivers
 
 xcbase VDD VSS VREF CS nint ps1 ps2 SEL0 SEL1 SEL2 SEL3 CBTRIM0 CBTRIM1 CBTRIM2 CBTRIM3
-+ cdc_cbase
++ CBTRIM4 CBTRIM5 cdc_cbase
 
 xintegrator VDD VSS VREF nint inm outa platea nrst arst integ integ_b hold_b cdc_integrator
 

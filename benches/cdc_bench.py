@@ -14,7 +14,8 @@ PAD_PF = 0.263
 CONTROLLER = ROOT / "build" / "rtl" / "cdc_ctrl.vvp"
 
 CBASE_PF = [5.0 + 2.75 * setting for setting in range(9)]
-CBTRIM_NOMINAL = 7
+CBTRIM_NOMINAL = 32
+CBTRIM_BITS = 6
 MIM_FACTOR = {"typ": 1.0, "wcs": 1.1, "bcs": 0.9}
 CYCLE_US = 8.0
 PRIME_CYCLES = 17
@@ -36,9 +37,9 @@ def ramp(level):
 
 
 def cbtrim_factor(code):
-    if not 0 <= code <= 15:
+    if not 0 <= code < 2 ** CBTRIM_BITS:
         raise BenchError(f"CBTRIM code {code} out of range")
-    return 0.89 + 0.0155 * code
+    return 0.85 + 0.0047 * code
 
 
 def cbase_pf(setting, mim_factor, cbtrim=CBTRIM_NOMINAL):
@@ -208,8 +209,9 @@ def macro_deck(corner, cs_pf, pins, stop_us, title, control, saves=()):
               "rrst rst_source rst_n 1k",
               ""]
     lines.append("* static pins")
-    for prefix, value in (("cbase", pins.cbase), ("trim", pins.trim), ("cbtrim", pins.cbtrim)):
-        for index, bit in zip(range(3, -1, -1), bits(value, 4)):
+    for prefix, value, width in (("cbase", pins.cbase, 4), ("trim", pins.trim, 4),
+                                 ("cbtrim", pins.cbtrim, CBTRIM_BITS)):
+        for index, bit in zip(range(width - 1, -1, -1), bits(value, width)):
             level = ramp(corner.vdd) if bit else "0"
             lines.append(f"v{prefix}{index} {prefix}{index}_source 0 {level}")
             lines.append(f"r{prefix}{index} {prefix}{index}_source {prefix}{index} 1k")
@@ -222,7 +224,8 @@ def macro_deck(corner, cs_pf, pins, stop_us, title, control, saves=()):
               f"cpad cs_pin 0 {PAD_PF}p",
               "",
               "xdut vdd vddh 0 cs_pin vref phi1 phi2 rst_n cbase3 cbase2 cbase1 cbase0 trim3 trim2",
-              "+ trim1 trim0 cbtrim3 cbtrim2 cbtrim1 cbtrim0 code9 code8 code7 code6 code5 code4",
+              "+ trim1 trim0 cbtrim5 cbtrim4 cbtrim3 cbtrim2 cbtrim1 cbtrim0 code9 code8 code7 code6",
+              "+ code5 code4",
               "+ code3 code2 code1 code0 ovr done clamp cdc_macro",
               "",
               "* output pins load"]

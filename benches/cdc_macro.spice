@@ -1,10 +1,10 @@
 .subckt cdc_macro VDD VDDH VSS CS VREF PHI1 PHI2 RST_N CBASE3 CBASE2 CBASE1 CBASE0 TRIM3 TRIM2
-+ TRIM1 TRIM0 CBTRIM3 CBTRIM2 CBTRIM1 CBTRIM0 CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2
-+ CODE1 CODE0 OVR DONE CLAMP
++ TRIM1 TRIM0 CBTRIM5 CBTRIM4 CBTRIM3 CBTRIM2 CBTRIM1 CBTRIM0 CODE9 CODE8 CODE7 CODE6 CODE5
++ CODE4 CODE3 CODE2 CODE1 CODE0 OVR DONE CLAMP
 
-xanalog VDD VDDH VSS CS VREF PHI1 PHI2 TRIM3 TRIM2 TRIM1 TRIM0 CBTRIM3 CBTRIM2 CBTRIM1 CBTRIM0
-+ sel3 sel2 sel1 sel0 en_nrst en_arst en_integ en_samp en_hold en_follow en_pkt en_strobe comp
-+ cdc_analog
+xanalog VDD VDDH VSS CS VREF PHI1 PHI2 TRIM3 TRIM2 TRIM1 TRIM0 CBTRIM5 CBTRIM4 CBTRIM3 CBTRIM2
++ CBTRIM1 CBTRIM0 sel3 sel2 sel1 sel0 en_nrst en_arst en_integ en_samp en_hold en_follow en_pkt
++ en_strobe comp cdc_analog
 
 * bridges at the controller's own pins; XSPICE's default 1 ns delays are kept
 ain [PHI1 RST_N comp CBASE3 CBASE2 CBASE1 CBASE0]

@@ -13,7 +13,7 @@ STDCELL = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.re
 LIBERTY = STDCELL / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
 CELL_MODELS = [STDCELL / "verilog" / "sg13g2_udp.v", STDCELL / "verilog" / "sg13g2_stdcell.v"]
 PERIOD_NS = 8000.0
-FRAME_CYCLES = 536
+FRAME_CYCLES = 552
 
 
 class PowerError(RuntimeError):

@@ -6,6 +6,7 @@ at DONE."""
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import cdc_bench as bench  # noqa: E402
@@ -49,12 +50,12 @@ def main():
         setting, step, cs_pf, name = job
         pins = bench.Pins(cbase=setting)
         result = bench.convert(corner, cs_pf, pins, name, max(0, int(CODES_PER_PF * step * 1.2)) + 20)
-        return setting, step, name, result
+        return setting, step, cs_pf, name, result
 
     workers = int(os.environ.get("CDC_BENCH_JOBS", "7"))
     codes = {}
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        for setting, step, name, result in pool.map(run, jobs):
+        for setting, step, cs_pf, name, result in pool.map(run, jobs):
             print(f"{name}_code = {result.code}")
             print(f"{name}_ovr = {int(result.overflow)}")
             print(f"{name}_end_us = {result.end_us:.1f}")
@@ -63,8 +64,14 @@ def main():
             for label, margin in (("stop", result.stop_margin_mv), ("last", result.last_margin_mv)):
                 if margin is not None:
                     print(f"{name}_{label}_margin_mv = {margin:.3f}")
+            if demo:
+                sentence = (f"A sensor of {cs_pf:.3f} pF at setting {setting} "
+                            f"(Cbase {cs_pf - step:.3f} pF) converted to code "
+                            f"{result.code}{' with OVR' if result.overflow else ''} at {corner.name}.")
+                Path(os.environ.get("CDC_DEMO_OUT", corner.folder / "demo.txt")).write_text(
+                    sentence + "\n")
             if step == BELOW_PF:
-                print(f"below_code = {result.code + 528 * int(result.overflow)}")
+                print(f"below_code = {result.code + 544 * int(result.overflow)}")
                 print(f"below_nint_peak_v = {result.nint_peak_v:.4f}")
             else:
                 codes.setdefault(setting, {})[step] = result.code

@@ -5,7 +5,7 @@ OpenSTA on its mapped netlist with that frame's activity.
 A frame is the same eight cycles of reset, samples and settle, then counting cycles until the
 stop and parked packet cycles to its end, and every cycle of a kind repeats the same switching.
 One short conversion near the bottom of the range shows all three kinds, so the frame at
-Cbase plus 3.9 pF is their sum with 507 counting cycles. The whole-frame transient would take
+Cbase plus 3.9 pF is their sum with 515 counting cycles. The whole-frame transient would take
 an hour and stopped twice on the comparator's decisions."""
 
 import os
@@ -18,9 +18,10 @@ import controller_power  # noqa: E402
 STEP_PF = 3.9
 SHORT_STEP_PF = 0.25
 CODES_PER_PF = 128
-FRAME_CYCLES = 536
+FRAME_CYCLES = 552
 PRIME_CYCLES = 16
 FIXED_CYCLES = 8
+PEDESTAL_CODES = 16
 COUNT_WINDOW = (10, 26)
 PARKED_AFTER_STOP = 4
 PARKED_CYCLES = 16
@@ -86,7 +87,7 @@ def main():
     corner = bench.corner_from_env()
     pins = bench.Pins(cbase=0)
     start_us, _ = frame_window_us(pins)
-    expected_short = int(CODES_PER_PF * SHORT_STEP_PF) + 8
+    expected_short = int(CODES_PER_PF * SHORT_STEP_PF) + PEDESTAL_CODES
     windows = windows_us(start_us, expected_short)
     last_cycle = max(first + cycles for first, cycles in windows.values())
     stop_us = start_us + (last_cycle + 1) * bench.CYCLE_US
@@ -100,7 +101,7 @@ def main():
         raise bench.BenchError(f"not measured: {', '.join(missing)}")
     short_code = int(round((figures["done_at_us"] * 1e6 - start_us) / bench.CYCLE_US)) - FIXED_CYCLES
     check_windows(windows, short_code)
-    code = int(round(CODES_PER_PF * STEP_PF)) + 8
+    code = int(round(CODES_PER_PF * STEP_PF)) + PEDESTAL_CODES
     fixed, counting, parked = (figures[f"e_{name}_j"] for name in ("fixed", "counting", "parked"))
     frame_s = FRAME_CYCLES * bench.CYCLE_US * 1e-6
     analog_uw = frame_energy(fixed, counting, parked, code) / frame_s * 1e6

@@ -20,11 +20,11 @@ module cdc_ctrl (
     output logic       done
 );
 
-  localparam logic [9:0] LastCycle = 10'd535;
+  localparam logic [9:0] LastCycle = 10'd551;
   localparam logic [9:0] FirstCheck = 10'd8;
   localparam logic [9:0] LastSample = 10'd5;
   localparam logic [9:0] LastPrime = 10'd15;
-  localparam logic [9:0] MaxPackets = 10'd528;
+  localparam logic [9:0] MaxPackets = 10'd544;
   localparam logic [3:0] TopSetting = 4'd8;
 
   typedef enum logic [1:0] {

@@ -36,13 +36,16 @@ def test_missing_code_pin_fails():
 
 
 def test_cbase_at_corner():
-    assert bench.cbase_pf(0, 1.0, 7) == pytest.approx(5.0 * 0.9985)
-    assert bench.cbase_pf(8, 1.1, 7) == pytest.approx(27.0 * 1.1 * 0.9985)
-    assert bench.cbase_pf(8, 0.9, 15) == pytest.approx(27.0 * 0.9 * 1.1225)
+    assert bench.cbase_pf(0, 1.0, 32) == pytest.approx(5.0 * 1.0004)
+    assert bench.cbase_pf(8, 1.1, 32) == pytest.approx(27.0 * 1.1 * 1.0004)
+    assert bench.cbase_pf(8, 0.9, 63) == pytest.approx(27.0 * 0.9 * 1.1461)
+    assert bench.cbase_pf(8, 1.0, 0) == pytest.approx(27.0 * 0.85)
     with pytest.raises(bench.BenchError):
         bench.cbase_pf(9, 1.0)
     with pytest.raises(bench.BenchError):
-        bench.cbtrim_factor(16)
+        bench.cbtrim_factor(64)
+    with pytest.raises(bench.BenchError):
+        bench.cbtrim_factor(-1)
 
 
 def test_figures_known_answer():

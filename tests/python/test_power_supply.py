@@ -35,7 +35,7 @@ def test_frame_window():
     start, stop = power.frame_window_us(bench.Pins(rst_release_us=14.0))
     # PHI1 falls at 4, 12, 20 us; reset is still low at 12 us, so priming starts at 20 us
     assert start == pytest.approx(20.0 + 16 * 8.0)
-    assert stop - start == pytest.approx(536 * 8.0)
+    assert stop - start == pytest.approx(552 * 8.0)
     later, _ = power.frame_window_us(bench.Pins(rst_release_us=22.0))
     assert later == pytest.approx(start + 8.0)
 
@@ -54,11 +54,11 @@ def test_supply_shift_needs_both_supplies():
 
 
 def test_frame_energy_known_answer():
-    # 8 fixed cycles of 10, 507 counting of 2 and 21 parked of 1
-    assert power.frame_energy(10.0, 2.0, 1.0, 507) == pytest.approx(80 + 1014 + 21)
-    assert power.frame_energy(10.0, 2.0, 1.0, 0) == pytest.approx(80 + 528)
+    # 8 fixed cycles of 10, 507 counting of 2 and 37 parked of 1
+    assert power.frame_energy(10.0, 2.0, 1.0, 507) == pytest.approx(80 + 1014 + 37)
+    assert power.frame_energy(10.0, 2.0, 1.0, 0) == pytest.approx(80 + 544)
     with pytest.raises(bench.BenchError):
-        power.frame_energy(10.0, 2.0, 1.0, 529)
+        power.frame_energy(10.0, 2.0, 1.0, 545)
 
 
 def test_frame_energy_kinds_not_swapped():

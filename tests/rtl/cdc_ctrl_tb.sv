@@ -81,19 +81,19 @@ module cdc_ctrl_tb;
     t0 = $time;
     @(posedge done);
     t1 = $time;
-    check((t1 - t0) == 536 * 8000, $sformatf("frame of %0d cycles", (t1 - t0) / 8000));
+    check((t1 - t0) == 552 * 8000, $sformatf("frame of %0d cycles", (t1 - t0) / 8000));
     check(samples == 4, $sformatf("%0d sample cycles", samples));
 
-    for (int packets = 0; packets < 528; packets += 131) begin
+    for (int packets = 0; packets < 544; packets += 135) begin
       convert(packets, got, overflow);
       check(got == packets && !overflow, $sformatf("code %0d for %0d packets", got, packets));
     end
-    convert(527, got, overflow);
-    check(got == 527 && !overflow, "code 527 at the top of the range");
-    convert(528, got, overflow);
-    check(got == 528 && !overflow, "a stop after exactly 528 packets");
+    convert(543, got, overflow);
+    check(got == 543 && !overflow, "code 543 at the top of the range");
+    convert(544, got, overflow);
+    check(got == 544 && !overflow, "a stop after exactly 544 packets");
     convert(600, got, overflow);
-    check(got == 528 && overflow, "OVR with no crossing in 528 packets");
+    check(got == 544 && overflow, "OVR with no crossing in 544 packets");
 
     cbase = 4'd12;
     convert(10, got, overflow);
