@@ -1,7 +1,7 @@
 PYTHON ?= python3
 BUILD := build
 
-.PHONY: all rtl test test-rtl test-python signoff demo clean
+.PHONY: all rtl test test-rtl test-python signoff demo crossings clean
 
 all: rtl
 
@@ -38,3 +38,7 @@ demo: rtl
 
 clean:
 	rm -rf $(BUILD)
+
+# one-off runs at the crossed corners, outside CI; results go to doc/crossings.rst
+crossings: rtl
+	crossings/run.sh

@@ -38,7 +38,9 @@ def main():
     jobs = []
     demo = os.environ.get("CDC_DEMO") == "1"
     settings = CORNER_SETTINGS.get(corner.name, (8,))
-    for setting in SETTINGS[:1] if demo else settings:
+    if demo:
+        settings = (int(os.environ.get("CDC_DEMO_SETTING", "0")),)
+    for setting in settings:
         base = bench.cbase_pf(setting, corner.mim_factor)
         for step in (1.0,) if demo else STEPS_PF:
             jobs.append((setting, step, base + step, f"s{setting}_p{int(step * 10):02d}"))
