@@ -17,7 +17,7 @@ Xmn_inm_x INM FOLLOW X VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.
 Xmn_out_fg OUTA FOLLOW FG VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 Xmp_out_fg OUTA FOLLOW_B FG VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 Xmn_x_preset X FOLLOW_B VREF VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-Xmn_fg_off FG FOLLOW_B VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xmn_fg_off FG FOLLOW_B VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * follower and drain cascode
 Xmn_follower FD FG X VSS sg13_lv_nmos w=0.5u l=2u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -33,15 +33,18 @@ Xccomp FG X cap_cmim w=5.6u l=5.6u
 Xcgate FG FGR cap_cmim w=12.8u l=12.8u
 Xrgate FGR VSS VSS rhigh w=0.5u l=100u b=7  $ about 2.4 MOhm, zero near the follower pole at 10 nA
 
-Xmn_cref_gnd CREF PD1 VSS VSS sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u  $ long channel keeps X leakage low while PD1 holds CREF at VSS
-Xmn_cref_x CREF PD2 X VSS sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* Both Cref switches are thick-oxide: an off lv NMOS with VREF across it and its gate at 0 V
+* leaks nanoamps at the fast corner, and each of these has CREF at VSS or at V_X on one side.
+Xmn_cref_gnd CREF PD1 VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xmn_cref_x CREF PD2 X VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 Xmirror VDD VDDH VSS MIN NINT IBN_CAS TRIM0 TRIM1 TRIM2 TRIM3 cdc_mirror
 
-* wire
-cw_x X VSS 10f
+* wire; both Cref switches sit at Cref's top-plate contact, so that the route to the rest of X
+* is on X and CREF is a short stub, since every femtofarad on CREF is 1.6% on the packet
+cw_x X VSS 12.5f
 cw_fg FG VSS 5f
 cw_outa OUTA VSS 15f
-cw_cref CREF VSS 3f
+cw_cref CREF VSS 0.5f
 
 .ends cdc_follower

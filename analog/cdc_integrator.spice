@@ -8,11 +8,14 @@ xcint2 NINT PLATEA cap_cmim w=44.67u l=44.67u
 xcint3 NINT PLATEA cap_cmim w=44.67u l=44.67u
 xcint4 NINT PLATEA cap_cmim w=44.67u l=44.67u
 
-* NINT to VREF in reset and while parked; off, its gate sits 0.3 V below the VREF side
-xmnrst NINT NRST VREF VSS sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* NINT's switches are thick-oxide because NINT floats up to 1 V above VREF through the count
+* and its leakage is counted; an lv NMOS leaked several pA each at the fast corner.
 
-* OTA input to NINT; INM rests at VREF in discharge, so this switch also leaks little
-xmint NINT INTEG INM VSS sg13_lv_nmos w=1u l=0.25u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* NINT to VREF in reset and while parked
+xmnrst NINT NRST VREF VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* OTA input to NINT; it carries no current, and INM is X in discharge
+xmint NINT INTEG INM VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * plate A: VREF in reset, OTA output while integrating, VDD in discharge
 xmarst PLATEA ARST VREF VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u

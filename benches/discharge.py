@@ -7,9 +7,11 @@ scale is their ratio for 4 pF. TRIM is then taken from the trim law and the pack
 more at that code."""
 
 import os
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
+from pathlib import Path
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import cdc_bench as bench  # noqa: E402
@@ -24,6 +26,11 @@ MEASURED_PACKETS = 16
 SKIPPED_PACKETS = 2
 EDGE_NS = 10
 START_US = 12.0
+REST_CYCLES = 16
+QUIET_CYCLES = 16
+X_NODE = "xcore.xfollower.x"
+CREF_NAME = "xcref"
+CINT_NAMES = ("xcint1", "xcint2", "xcint3", "xcint4")
 
 STATIC = ("nrst", "arst", "integ", "hold", "follow")
 
@@ -60,6 +67,16 @@ def packet_sequence():
     cycles += [Cycle("lift", follow=1, hold_mid=1)]
     cycles += [Cycle(f"packet{index}", hold=1, follow=1, packet=1)
                for index in range(1, SKIPPED_PACKETS + MEASURED_PACKETS + 1)]
+    return cycles
+
+
+def idle_sequence():
+    """NINT freed and lifted as in a count, then cycles whose PD2 never pulses: whatever NINT
+    gains in the quiet cycles is leakage and the mirror's idle output."""
+    cycles = [Cycle("idle", nrst=1, arst=1)]
+    cycles += [Cycle("lift", follow=1, hold_mid=1)]
+    cycles += [Cycle(f"rest{index}", hold=1, follow=1) for index in range(1, REST_CYCLES + 1)]
+    cycles += [Cycle(f"quiet{index}", hold=1, follow=1) for index in range(1, QUIET_CYCLES + 1)]
     return cycles
 
 
@@ -119,8 +136,8 @@ def waveforms(cycles, vdd):
 
 
 def measure_lines(cycles):
-    """ngspice measures at fixed times: plate A before and after the samples, the hold step, and
-    NINT after the packets."""
+    """ngspice measures at fixed times: plate A before and after the samples, the hold step, NINT
+    after the packets with X at the end of each measured PD2, and NINT over the quiet cycles."""
     measures = []
     kinds = [cycle.kind for cycle in cycles]
     stop = cycle_start_us(len(cycles)) + 0.5
@@ -138,6 +155,14 @@ def measure_lines(cycles):
         high = low + MEASURED_PACKETS
         measures += [("vn_low", "nint", cycle_start_us(low) + 7.9),
                      ("vn_high", "nint", cycle_start_us(high) + 7.9)]
+        # PD2 starts to fall at 4.0 us into the cycle, a breakpoint of its source
+        measures += [(f"vx{index}", X_NODE, cycle_start_us(low + index) + 4.0)
+                     for index in range(1, MEASURED_PACKETS + 1)]
+        measures += [("vref_end", "vref", cycle_start_us(high) + 4.0)]
+    if "quiet1" in kinds:
+        first = index_of(cycles, "quiet1")
+        measures += [("vn_rest", "nint", cycle_start_us(first) - 0.1),
+                     ("vn_quiet", "nint", cycle_start_us(first + QUIET_CYCLES) - 0.1)]
     lines = [f"meas tran {name} find v({node}) at={time:.4f}u" for name, node, time in measures]
     lines += [f"echo \"{name} = $&{name}\"" for name, _, _ in measures]
     return lines, [name for name, _, _ in measures], stop
@@ -193,7 +218,7 @@ def deck(corner, trim, cycles, offset_pf):
               "",
               ".control",
               "set num_threads=1",
-              "save v(platea) v(nint)",
+              f"save v(platea) v(nint) v(vref) v({X_NODE})",
               f"tran 1u {stop_us:.1f}u uic",
               *measures,
               ".endc",
@@ -237,6 +262,133 @@ def packet_step(figures):
     return (figures["vn_high"] - figures["vn_low"]) / MEASURED_PACKETS
 
 
+def mirror_ratio(trim):
+    if not 0 <= trim <= 15:
+        raise bench.BenchError(f"TRIM code {trim} out of range")
+    return (24 + trim) / 64
+
+
+def x_end_volts(figures):
+    """X at the end of each measured PD2, averaged over the packets of the step."""
+    values = [figures[f"vx{index}"] for index in range(1, MEASURED_PACKETS + 1)]
+    return sum(values) / len(values)
+
+
+def idle_drift_pct(figures, packet):
+    """NINT's drift a quiet cycle, as a share of the packet step."""
+    if not packet > 0:
+        raise bench.BenchError(f"packet step {packet} V is not positive")
+    drift = (figures["vn_quiet"] - figures["vn_rest"]) / QUIET_CYCLES
+    return 100 * abs(drift) / packet
+
+
+def packet_error_pct(packet, trim, cref, cint, share, vx):
+    """The packet step against k Cref V_X on NINT's capacitance, Cint / share."""
+    if not (cref > 0 and cint > 0 and share > 0 and vx > 0):
+        raise bench.BenchError(f"no ideal packet from Cref {cref}, Cint {cint}, share {share}, "
+                               f"V_X {vx}")
+    ideal = mirror_ratio(trim) * cref * vx * share / cint
+    return 100 * (packet / ideal - 1)
+
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def spice_number(text):
+    match = re.fullmatch(rf"({NUMBER})([fpnum]?)", text.strip(), re.I)
+    if not match:
+        raise bench.BenchError(f"unparsed number {text!r}")
+    return float(match.group(1)) * SCALE[match.group(2).lower()]
+
+
+def product(text):
+    """A parameter written as a product of numbers, as the kit's corner sections are."""
+    try:
+        value = 1.0
+        for factor in text.strip().strip("'{}").split("*"):
+            value *= spice_number(factor)
+        return value
+    except bench.BenchError:
+        raise bench.BenchError(f"parameter {text!r} is no product of numbers") from None
+
+
+def mim_model(header_text):
+    """Capacitance per area at the corner's cap section, and the kit's perimeter term and
+    temperature coefficients of cmim_core."""
+    match = re.search(r"^\s*\.lib\s+(\S*cornerCAP\.lib)\s+(\S+)", header_text, re.I | re.M)
+    if not match:
+        raise bench.BenchError("the header names no cornerCAP.lib section")
+    corner_lib = Path(match.group(1))
+    section = match.group(2)
+    try:
+        text = corner_lib.read_text()
+        model = (corner_lib.parent / "capacitors_mod.lib").read_text()
+    except OSError as error:
+        raise bench.BenchError(f"MIM model files unreadable: {error}") from None
+    body = re.search(rf"^\.lib\s+{re.escape(section)}\s*$(.*?)^\.endl", text, re.I | re.M | re.S)
+    if not body:
+        raise bench.BenchError(f"section {section} not found in {corner_lib}")
+    area = re.search(r"^\.param\s+cap_carea\s*=\s*(\S+)", body.group(1), re.I | re.M)
+    card = re.search(r"^\.model\s+cmim_core\s+C\s*\((.*?)\)", model, re.I | re.M)
+    if not area or not card:
+        raise bench.BenchError("cap_carea or the cmim_core model card not found")
+    values = dict((key.lower(), value) for key, value in re.findall(r"(\w+)\s*=\s*(\S+)",
+                                                                   card.group(1)))
+    try:
+        return {"area": product(area.group(1)), "perimeter": spice_number(values["cjsw"]),
+                "tc1": spice_number(values["tc1"]), "tc2": spice_number(values["tc2"]),
+                "tnom": spice_number(values["tnom"])}
+    except KeyError as missing:
+        raise bench.BenchError(f"cmim_core has no {missing}") from None
+
+
+def mim_farads(width_um, length_um, model, temp):
+    """cap_cmim as the kit evaluates it: area and perimeter terms in um, then the temperature
+    coefficients."""
+    delta = temp - model["tnom"]
+    base = model["area"] * width_um * length_um + model["perimeter"] * 2 * (width_um + length_um)
+    return base * (1 + model["tc1"] * delta + model["tc2"] * delta ** 2)
+
+
+def mim_sizes(netlist_text, names):
+    """The w and l in um of each named cap_cmim instance; every name must be there once."""
+    sizes = {}
+    for line in netlist_text.splitlines():
+        fields = line.split()
+        if not fields or fields[0].lower() not in names:
+            continue
+        if "cap_cmim" not in [field.lower() for field in fields]:
+            raise bench.BenchError(f"{fields[0]} is no cap_cmim")
+        params = dict((key.lower(), value) for key, value in re.findall(r"(\w+)\s*=\s*(\S+)",
+                                                                       line))
+        if fields[0].lower() in sizes:
+            raise bench.BenchError(f"{fields[0]} appears twice in the netlist")
+        try:
+            sizes[fields[0].lower()] = (spice_number(params["w"]) * 1e6,
+                                        spice_number(params["l"]) * 1e6)
+        except KeyError:
+            raise bench.BenchError(f"{fields[0]} has no w or l") from None
+    missing = [name for name in names if name not in sizes]
+    if missing:
+        raise bench.BenchError(f"not in the netlist: {', '.join(missing)}")
+    return sizes
+
+
+def reference_caps(corner):
+    """Cref and Cint from the netlist under test at the corner's MIM model."""
+    try:
+        netlist = Path(corner.netlist).read_text()
+        header = Path(corner.header).read_text()
+    except OSError as error:
+        raise bench.BenchError(f"netlist or header unreadable: {error}") from None
+    model = mim_model(header)
+    sizes = mim_sizes(netlist, (CREF_NAME,) + CINT_NAMES)
+    cref = mim_farads(*sizes[CREF_NAME], model, corner.temp)
+    cint = sum(mim_farads(*sizes[name], model, corner.temp) for name in CINT_NAMES)
+    return cref, cint
+
+
 def full_scale(per_pf, share, packet):
     """Codes for 4 pF: the frame's rise per pF, carried onto NINT, over the packet step."""
     if not packet > 0:
@@ -255,15 +407,22 @@ def run(corner, name, trim, cycles, offset_pf):
 
 def main():
     corner = bench.corner_from_env()
+    nominal = not corner.seed
     jobs = [("low", 8, frame_sequence(), SENSOR_OFFSET_PF),
             ("high", 8, frame_sequence(), SENSOR_OFFSET_PF + SENSOR_STEP_PF),
             ("packets", 8, packet_sequence(), SENSOR_OFFSET_PF)]
     with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
         low, high, first = pool.map(lambda job: run(corner, *job), jobs)
-    per_pf, share = sampling_terms(low, high)
-    untrimmed = full_scale(per_pf, share, packet_step(first))
-    trim = pick_trim(untrimmed)
-    second = run(corner, "check", trim, packet_sequence(), SENSOR_OFFSET_PF)
+        per_pf, share = sampling_terms(low, high)
+        untrimmed = full_scale(per_pf, share, packet_step(first))
+        trim = pick_trim(untrimmed)
+
+        # the idle run is left out of mismatch samples to keep their cost down
+        jobs = [("check", trim, packet_sequence(), SENSOR_OFFSET_PF)]
+        if nominal:
+            jobs.append(("idle", 8, idle_sequence(), SENSOR_OFFSET_PF))
+        second, *idle = pool.map(lambda job: run(corner, *job), jobs)
+
     trimmed = full_scale(per_pf, share, packet_step(second))
     checks = 2
     neighbour = next_trim(trim, trimmed)
@@ -273,6 +432,10 @@ def main():
         checks = 3
         if abs(other - TARGET_CODES) < abs(trimmed - TARGET_CODES):
             trim, second, trimmed = neighbour, third, other
+
+    cref, cint = reference_caps(corner)
+    vx = x_end_volts(first)
+    error = packet_error_pct(packet_step(first), 8, cref, cint, share, vx)
     print(f"frame_rise_mv_per_pf = {per_pf * 1e3:.5f}")
     print(f"cint_share = {share:.5f}")
     print(f"packet_step_mv_trim8 = {packet_step(first) * 1e3:.5f}")
@@ -281,6 +444,14 @@ def main():
     print(f"trim_checks = {checks}")
     print(f"packet_step_mv = {packet_step(second) * 1e3:.5f}")
     print(f"full_scale = {trimmed:.2f}")
+    print(f"x_end_mv = {(vx - first['vref_end']) * 1e3:.3f}")
+    print(f"packet_error_pct = {error:.3f}")
+    if idle:
+        drift = (idle[0]["vn_quiet"] - idle[0]["vn_rest"]) / QUIET_CYCLES
+        print(f"idle_drift_uv = {drift * 1e6:.3f}")
+        print(f"idle_drift_pct = {idle_drift_pct(idle[0], packet_step(first)):.3f}")
+    attempts = max(figures["attempts"] for figures in (low, high, first, second, *idle))
+    print(f"most_attempts = {attempts:.0f}")
 
 
 if __name__ == "__main__":

@@ -77,7 +77,165 @@ def test_sequences_measure_what_they_run():
     _, frame_names, _ = discharge.measure_lines(frame)
     _, packet_names, _ = discharge.measure_lines(packets)
     assert frame_names == ["va0", "va4", "va_before", "vn_before", "va_after", "vn_after"]
-    assert packet_names == ["vn_low", "vn_high"]
+    assert packet_names[:2] == ["vn_low", "vn_high"]
+    assert packet_names[2:] == [f"vx{index}" for index in range(1, 17)] + ["vref_end"]
+
+
+def test_idle_sequence_never_pulses_pd2():
+    cycles = discharge.idle_sequence()
+    assert sum(cycle.packet for cycle in cycles) == 0
+    assert [cycle.kind for cycle in cycles].count("lift") == 1
+    assert sum(cycle.hold for cycle in cycles) == discharge.REST_CYCLES + discharge.QUIET_CYCLES
+    assert discharge.waveforms(cycles, 1.2)["pd2"] == "pwl(0 0)"
+    _, names, stop = discharge.measure_lines(cycles)
+    assert names == ["vn_rest", "vn_quiet"]
+    # 34 cycles after the start: a few hundred microseconds
+    assert stop < 300
+
+
+def test_x_end_measured_at_each_counted_pd2_end():
+    cycles = discharge.packet_sequence()
+    lines, names, _ = discharge.measure_lines(cycles)
+    low = discharge.index_of(cycles, "packet1") + discharge.SKIPPED_PACKETS - 1
+    first = next(line for line in lines if line.startswith("meas tran vx1 "))
+    last = next(line for line in lines if line.startswith("meas tran vx16 "))
+    assert f"at={discharge.cycle_start_us(low + 1) + 4.0:.4f}u" in first
+    assert f"at={discharge.cycle_start_us(low + 16) + 4.0:.4f}u" in last
+    assert discharge.X_NODE in first
+
+
+def test_x_end_volts_is_the_mean():
+    figures = {f"vx{index}": 0.30 + 0.002 * (index % 2) for index in range(1, 17)}
+    assert discharge.x_end_volts(figures) == pytest.approx(0.301)
+    del figures["vx7"]
+    with pytest.raises(KeyError):
+        discharge.x_end_volts(figures)
+
+
+def test_idle_drift_pct_known_answer_and_sign():
+    # 16 quiet cycles losing 0.32 mV against a 0.8 mV packet: 2.5% a cycle, either way
+    down = {"vn_rest": 1.2000, "vn_quiet": 1.19968}
+    up = {"vn_rest": 1.19968, "vn_quiet": 1.2000}
+    assert discharge.idle_drift_pct(down, 0.0008) == pytest.approx(2.5)
+    assert discharge.idle_drift_pct(up, 0.0008) == pytest.approx(2.5)
+    assert discharge.idle_drift_pct(down, 0.0016) == pytest.approx(1.25)
+
+
+def test_idle_drift_pct_refuses_garbage():
+    with pytest.raises(bench.BenchError):
+        discharge.idle_drift_pct({"vn_rest": 1.2, "vn_quiet": 1.2}, 0.0)
+    with pytest.raises(KeyError):
+        discharge.idle_drift_pct({"vn_rest": 1.2}, 0.0008)
+
+
+def test_packet_error_pct_known_answer():
+    # k = 0.5 at TRIM 8, 62.5 fF at 0.3 V on 12 pF of NINT: 0.78125 mV a packet
+    ideal = 0.5 * 62.5e-15 * 0.3 / 12e-12
+    assert ideal == pytest.approx(0.00078125)
+    assert discharge.packet_error_pct(ideal, 8, 62.5e-15, 12e-12, 1.0, 0.3) == pytest.approx(0)
+    assert discharge.packet_error_pct(1.05 * ideal, 8, 62.5e-15, 12e-12, 1.0, 0.3) == \
+        pytest.approx(5)
+    assert discharge.packet_error_pct(ideal, 8, 62.5e-15, 12e-12, 1.0, 0.33) == \
+        pytest.approx(100 * (1 / 1.1 - 1))
+
+
+def test_packet_error_pct_terms():
+    packet = 0.0008
+    base = discharge.packet_error_pct(packet, 8, 62.5e-15, 12e-12, 1.0, 0.3)
+    # a larger share means less capacitance on NINT, so a larger ideal packet
+    assert discharge.packet_error_pct(packet, 8, 62.5e-15, 12e-12, 0.5, 0.3) == \
+        pytest.approx(100 * (2 * (1 + base / 100) - 1))
+    # TRIM 15 is a ratio of 39/64, TRIM 0 of 24/64
+    assert discharge.packet_error_pct(packet, 15, 62.5e-15, 12e-12, 1.0, 0.3) < base
+    assert discharge.packet_error_pct(packet, 0, 62.5e-15, 12e-12, 1.0, 0.3) > base
+    assert discharge.mirror_ratio(0) == pytest.approx(0.375)
+    assert discharge.mirror_ratio(15) == pytest.approx(39 / 64)
+
+
+def test_packet_error_pct_refuses_garbage():
+    for args in ((0.0008, 8, 0.0, 12e-12, 1.0, 0.3), (0.0008, 8, 62.5e-15, 12e-12, 1.0, -0.3),
+                 (0.0008, 8, 62.5e-15, 12e-12, float("nan"), 0.3), (0.0008, 16, 62.5e-15, 12e-12,
+                                                                     1.0, 0.3)):
+        with pytest.raises(bench.BenchError):
+            discharge.packet_error_pct(*args)
+
+
+CORNER_CAP = """.LIB cap_typ
+.param cap_carea = 1.5E-15
+.include capacitors_mod.lib
+.ENDL cap_typ
+
+.LIB cap_wcs
+.param cap_carea = 1.1*1.5E-15
+.include capacitors_mod.lib
+.ENDL cap_wcs
+"""
+MIM_MODEL = ".model cmim_core C (TC1=3.6E-6 TC2=2E-9 TNOM=27 CJ=cap_carea CJSW=40E-18)\n"
+
+
+def kit(tmp_path, section):
+    (tmp_path / "cornerCAP.lib").write_text(CORNER_CAP)
+    (tmp_path / "capacitors_mod.lib").write_text(MIM_MODEL)
+    return f"* corner\n.lib {tmp_path / 'cornerCAP.lib'} {section}\n.temp 27\n"
+
+
+def test_mim_model_reads_the_corner_section(tmp_path):
+    typical = discharge.mim_model(kit(tmp_path, "cap_typ"))
+    worst = discharge.mim_model(kit(tmp_path, "cap_wcs"))
+    assert typical["area"] == pytest.approx(1.5e-15)
+    assert worst["area"] == pytest.approx(1.65e-15)
+    assert typical["perimeter"] == pytest.approx(40e-18)
+    assert typical["tnom"] == 27
+
+
+def test_mim_farads_matches_the_kit(tmp_path):
+    model = discharge.mim_model(kit(tmp_path, "cap_typ"))
+    # the kit's area and perimeter terms for 6.4 um square: 61.44 fF + 1.024 fF
+    assert discharge.mim_farads(6.4, 6.4, model, 27) == pytest.approx(62.464e-15)
+    assert discharge.mim_farads(6.4, 6.4, model, 70) == pytest.approx(
+        62.464e-15 * (1 + 3.6e-6 * 43 + 2e-9 * 43 ** 2))
+    # ngspice gave 56.3289 fF for the same capacitor at the fast corner (0.9 area) and 70 C
+    fast = dict(model, area=0.9 * 1.5e-15)
+    assert discharge.mim_farads(6.4, 6.4, fast, 70) == pytest.approx(56.3289e-15, rel=1e-5)
+
+
+def test_mim_model_refuses_a_missing_section(tmp_path):
+    with pytest.raises(bench.BenchError):
+        discharge.mim_model(kit(tmp_path, "cap_bcs"))
+    with pytest.raises(bench.BenchError):
+        discharge.mim_model("* no cap library\n")
+    (tmp_path / "capacitors_mod.lib").write_text("* empty\n")
+    with pytest.raises(bench.BenchError):
+        discharge.mim_model(f".lib {tmp_path / 'cornerCAP.lib'} cap_typ\n")
+
+
+NETLIST = """.subckt cdc_follower A B
+Xcref CREF VSS cap_cmim w=6.4u l=6.4u
+.ends
+.subckt cdc_integrator A B
+xcint1 NINT PLATEA cap_cmim w=44.67u l=44.67u
+xcint2 NINT PLATEA cap_cmim w=44.67u l=40u
+.ends
+"""
+
+
+def test_mim_sizes_reads_each_instance():
+    sizes = discharge.mim_sizes(NETLIST, ("xcref", "xcint1", "xcint2"))
+    assert sizes["xcref"] == pytest.approx((6.4, 6.4))
+    assert sizes["xcint2"] == pytest.approx((44.67, 40.0))
+
+
+def test_mim_sizes_refuses_missing_doubled_or_garbled():
+    with pytest.raises(bench.BenchError):
+        discharge.mim_sizes(NETLIST, ("xcref", "xcint3"))
+    with pytest.raises(bench.BenchError):
+        discharge.mim_sizes(NETLIST + "xcint1 a b cap_cmim w=1u l=1u\n", ("xcint1",))
+    with pytest.raises(bench.BenchError):
+        discharge.mim_sizes(NETLIST.replace("w=6.4u", "w=six"), ("xcref",))
+    with pytest.raises(bench.BenchError):
+        discharge.mim_sizes(NETLIST.replace("l=6.4u", ""), ("xcref",))
+    with pytest.raises(bench.BenchError):
+        discharge.mim_sizes("xcref a b sg13_lv_nmos w=1u l=1u\n", ("xcref",))
 
 
 def test_no_two_switch_phases_overlap():
