@@ -95,3 +95,7 @@ disconnected from NINT outside packets (doc/notes/cdc_mirror-idle-leakage.rst).
 With cdc_cbase's switches on NINT left as they are, NINT loses about 140 pA net at the fast
 corner. In a scratch copy with those six switches as hv NMOS of the same width and 0.45 um long,
 they leaked 0.15 pA together and NINT gained the mirror's 58 pA net.
+In that scratch copy the discharge bench at the fast corner gave idle_drift_pct 4.8,
+packet_error_pct 2.7 and full_scale_trim8 488.1 (481.5 at typical). With the cdc_cbase switches as
+they are, the same bench gave idle_drift_pct 13.8, packet_error_pct -14.5 and full_scale_trim8
+586.3, because NINT's loss shortens every packet step.
