@@ -1,10 +1,11 @@
 """Full scale after the mirror trim alone, one mismatch sample a call.
 
 The analog chain (bank, integrator, core, comparator, bias) runs from switch phases that the
-bench drives. Two frames with sensors 1 pF apart give the sampling step per pF at plate A and
-the hold step gives Cint's share of NINT's capacitance; 16 packets give the packet step. Full
-scale is their ratio for 4 pF. TRIM is then taken from the trim law and the packets are run once
-more at that code."""
+bench drives. At settings 0 and 8, two frames with sensors 1 pF apart give the sampling step per
+pF at plate A, and the hold step gives Cint's share of NINT's capacitance; 16 packets give the
+packet step. Full scale is their ratio for 4 pF. One TRIM code for both settings is then taken
+from the trim law and the packets are run once more at that code. The frames' lines and the
+trimmed packet also place 5.0 pF at setting 0 and 31.0 pF at setting 8 in the code range."""
 
 import os
 import re
@@ -15,8 +16,10 @@ from pathlib import Path
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import cdc_bench as bench  # noqa: E402
+import code_range  # noqa: E402
 
-SETTING = 8
+SETTINGS = (0, 8)
+PACKET_SETTING = 8
 SENSOR_OFFSET_PF = 0.5
 SENSOR_STEP_PF = 1.0
 TARGET_CODES = 512
@@ -168,12 +171,12 @@ def measure_lines(cycles):
     return lines, [name for name, _, _ in measures], stop
 
 
-def deck(corner, trim, cycles, offset_pf):
+def deck(corner, trim, cycles, offset_pf, setting):
     vdd = corner.vdd
     waves = waveforms(cycles, vdd)
     measures, _, stop_us = measure_lines(cycles)
-    cs_pf = bench.cbase_pf(SETTING, corner.mim_factor) + offset_pf
-    lines = [f"discharge chain trim {trim}",
+    cs_pf = bench.cbase_pf(setting, corner.mim_factor) + offset_pf
+    lines = [f"discharge chain setting {setting} trim {trim}",
              f".include {corner.header}",
              f".include {corner.netlist}",
              ".options method=gear reltol=1e-3",
@@ -193,8 +196,9 @@ def deck(corner, trim, cycles, offset_pf):
         lines.append(f"v{name} {name}_source 0 {wave}")
         lines.append(f"r{name} {name}_source {name} 1k")
     lines += ["", "* static pins"]
-    for prefix, value in (("sel", SETTING), ("trim", trim), ("cbtrim", bench.CBTRIM_NOMINAL)):
-        for index, bit in zip(range(3, -1, -1), bench.bits(value, 4)):
+    for prefix, value, width in (("sel", setting, 4), ("trim", trim, 4),
+                                 ("cbtrim", bench.CBTRIM_NOMINAL, bench.CBTRIM_BITS)):
+        for index, bit in zip(range(width - 1, -1, -1), bench.bits(value, width)):
             level = bench.ramp(vdd) if bit else "0"
             lines.append(f"v{prefix}{index} {prefix}{index}_source 0 {level}")
             lines.append(f"r{prefix}{index} {prefix}{index}_source {prefix}{index} 1k")
@@ -204,7 +208,7 @@ def deck(corner, trim, cycles, offset_pf):
               "rsense sensor cs 1k",
               "",
               "xcbase vdd 0 vref cs nint ps1 ps2 sel0 sel1 sel2 sel3 cbtrim0 cbtrim1 cbtrim2 cbtrim3"
-              " cdc_cbase",
+              " cbtrim4 cbtrim5 cdc_cbase",
               "xintegrator vdd 0 vref nint inm outa platea nrst arst integ integ_b hold_b"
               " cdc_integrator",
               "xcore vdd vddh 0 vref inm outa nint follow follow_b pd1 pd2 ps2 ps2_b ibn_ota ibn_bst"
@@ -231,12 +235,19 @@ def trim_factor(trim):
     return 0.75 + trim / 32.0
 
 
-def pick_trim(full_scale_at_8):
-    """The code whose ratio k(T) = 0.5 (0.75 + T/32) brings full scale nearest 512."""
-    if not full_scale_at_8 > 0:
-        raise bench.BenchError(f"full scale {full_scale_at_8} is no positive number")
-    return min(range(16), key=lambda trim: abs(full_scale_at_8 * trim_factor(8) / trim_factor(trim)
-                                               - TARGET_CODES))
+def worst_miss(full_scales):
+    """The full scale farthest from 512."""
+    return max(full_scales, key=lambda value: abs(value - TARGET_CODES))
+
+
+def pick_trim(*full_scales_at_8):
+    """The code whose ratio k(T) = 0.5 (0.75 + T/32) brings the worse of the full scales nearest
+    512."""
+    if not full_scales_at_8 or not all(value > 0 for value in full_scales_at_8):
+        raise bench.BenchError(f"full scales {full_scales_at_8} are no positive numbers")
+    return min(range(16), key=lambda trim: max(
+        abs(value * trim_factor(8) / trim_factor(trim) - TARGET_CODES)
+        for value in full_scales_at_8))
 
 
 def next_trim(trim, checked):
@@ -256,6 +267,21 @@ def sampling_terms(low, high):
     per_pf = ((high["va4"] - high["va0"]) - (low["va4"] - low["va0"])) / SENSOR_STEP_PF
     share = (high["vn_after"] - high["vn_before"]) / (high["va_after"] - high["va_before"])
     return per_pf, share
+
+
+def sampling_error_pct(per_pf, vref, cint):
+    """The frame's rise per pF against four samples of VREF on Cint."""
+    if not (vref > 0 and cint > 0):
+        raise bench.BenchError(f"no ideal frame step from VREF {vref} and Cint {cint}")
+    return 100 * (per_pf / (4 * vref * 1e-12 / cint) - 1)
+
+
+def frame_line(corner, setting, low, high):
+    """The frame's rise against the sensor at a setting, as (V/pF, pF at zero rise)."""
+    base = bench.cbase_pf(setting, corner.mim_factor)
+    return code_range.frame_line((base + SENSOR_OFFSET_PF, low["va4"] - low["va0"]),
+                                 (base + SENSOR_OFFSET_PF + SENSOR_STEP_PF,
+                                  high["va4"] - high["va0"]))
 
 
 def packet_step(figures):
@@ -396,9 +422,9 @@ def full_scale(per_pf, share, packet):
     return FULL_SCALE_PF * per_pf * share / packet
 
 
-def run(corner, name, trim, cycles, offset_pf):
+def run(corner, name, trim, cycles, offset_pf, setting=PACKET_SETTING):
     _, names, _ = measure_lines(cycles)
-    figures = bench.run_deck(deck(corner, trim, cycles, offset_pf), corner.folder, name)
+    figures = bench.run_deck(deck(corner, trim, cycles, offset_pf, setting), corner.folder, name)
     missing = [name for name in names if name not in figures]
     if missing:
         raise bench.BenchError(f"measures found no value: {', '.join(missing)}")
@@ -408,14 +434,20 @@ def run(corner, name, trim, cycles, offset_pf):
 def main():
     corner = bench.corner_from_env()
     nominal = not corner.seed
-    jobs = [("low", 8, frame_sequence(), SENSOR_OFFSET_PF),
-            ("high", 8, frame_sequence(), SENSOR_OFFSET_PF + SENSOR_STEP_PF),
-            ("packets", 8, packet_sequence(), SENSOR_OFFSET_PF)]
-    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
-        low, high, first = pool.map(lambda job: run(corner, *job), jobs)
-        per_pf, share = sampling_terms(low, high)
-        untrimmed = full_scale(per_pf, share, packet_step(first))
-        trim = pick_trim(untrimmed)
+    jobs = [("packets", 8, packet_sequence(), SENSOR_OFFSET_PF, PACKET_SETTING)]
+    for setting in SETTINGS:
+        jobs += [(f"s{setting}_low", 8, frame_sequence(), SENSOR_OFFSET_PF, setting),
+                 (f"s{setting}_high", 8, frame_sequence(), SENSOR_OFFSET_PF + SENSOR_STEP_PF,
+                  setting)]
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        first, *frames = pool.map(lambda job: run(corner, *job), jobs)
+        frames = {setting: (frames[2 * index], frames[2 * index + 1])
+                  for index, setting in enumerate(SETTINGS)}
+        terms = {setting: sampling_terms(*frames[setting]) for setting in SETTINGS}
+        share = terms[PACKET_SETTING][1]
+        untrimmed = {setting: full_scale(terms[setting][0], share, packet_step(first))
+                     for setting in SETTINGS}
+        trim = pick_trim(*untrimmed.values())
 
         # the idle run is left out of mismatch samples to keep their cost down
         jobs = [("check", trim, packet_sequence(), SENSOR_OFFSET_PF)]
@@ -423,35 +455,56 @@ def main():
             jobs.append(("idle", 8, idle_sequence(), SENSOR_OFFSET_PF))
         second, *idle = pool.map(lambda job: run(corner, *job), jobs)
 
-    trimmed = full_scale(per_pf, share, packet_step(second))
+    def trimmed_scales(packets):
+        return {setting: full_scale(terms[setting][0], share, packet_step(packets))
+                for setting in SETTINGS}
+
+    trimmed = trimmed_scales(second)
     checks = 2
-    neighbour = next_trim(trim, trimmed)
+    neighbour = next_trim(trim, worst_miss(trimmed.values()))
     if neighbour is not None:
         third = run(corner, "check_neighbour", neighbour, packet_sequence(), SENSOR_OFFSET_PF)
-        other = full_scale(per_pf, share, packet_step(third))
+        other = trimmed_scales(third)
         checks = 3
-        if abs(other - TARGET_CODES) < abs(trimmed - TARGET_CODES):
+        if abs(worst_miss(other.values()) - TARGET_CODES) < abs(worst_miss(trimmed.values())
+                                                                - TARGET_CODES):
             trim, second, trimmed = neighbour, third, other
 
     cref, cint = reference_caps(corner)
     vx = x_end_volts(first)
+    vref = first["vref_end"]
     error = packet_error_pct(packet_step(first), 8, cref, cint, share, vx)
-    print(f"frame_rise_mv_per_pf = {per_pf * 1e3:.5f}")
+    lines = {setting: frame_line(corner, setting, *frames[setting]) for setting in SETTINGS}
+    cbtrim, low_margin, high_margin = code_range.range_margin(
+        lines[code_range.LOW_SETTING], bench.cbase_pf(code_range.LOW_SETTING, corner.mim_factor),
+        lines[code_range.HIGH_SETTING],
+        bench.cbase_pf(code_range.HIGH_SETTING, corner.mim_factor),
+        share, packet_step(second), corner.vdd, vref)
+
     print(f"cint_share = {share:.5f}")
     print(f"packet_step_mv_trim8 = {packet_step(first) * 1e3:.5f}")
-    print(f"full_scale_trim8 = {untrimmed:.2f}")
+    for setting in SETTINGS:
+        print(f"s{setting}_frame_rise_mv_per_pf = {terms[setting][0] * 1e3:.5f}")
+        print(f"s{setting}_full_scale_trim8 = {untrimmed[setting]:.2f}")
+        print(f"sampling_error_pct = {sampling_error_pct(terms[setting][0], vref, cint):.3f}")
     print(f"trim_code = {trim}")
     print(f"trim_checks = {checks}")
     print(f"packet_step_mv = {packet_step(second) * 1e3:.5f}")
-    print(f"full_scale = {trimmed:.2f}")
-    print(f"x_end_mv = {(vx - first['vref_end']) * 1e3:.3f}")
+    for setting in SETTINGS:
+        print(f"s{setting}_full_scale = {trimmed[setting]:.2f}")
+        print(f"full_scale = {trimmed[setting]:.2f}")
+    print(f"cbtrim_code = {cbtrim}")
+    print(f"low_end_code = {low_margin:.1f}")
+    print(f"high_end_margin_codes = {high_margin:.1f}")
+    print(f"range_margin_codes = {min(low_margin, high_margin):.1f}")
+    print(f"x_end_mv = {(vx - vref) * 1e3:.3f}")
     print(f"packet_error_pct = {error:.3f}")
     if idle:
         drift = (idle[0]["vn_quiet"] - idle[0]["vn_rest"]) / QUIET_CYCLES
         print(f"idle_drift_uv = {drift * 1e6:.3f}")
         print(f"idle_drift_pct = {idle_drift_pct(idle[0], packet_step(first)):.3f}")
-    attempts = max(figures["attempts"] for figures in (low, high, first, second, *idle))
-    print(f"most_attempts = {attempts:.0f}")
+    runs = [first, second, *idle] + [figures for pair in frames.values() for figures in pair]
+    print(f"most_attempts = {max(figures['attempts'] for figures in runs):.0f}")
 
 
 if __name__ == "__main__":

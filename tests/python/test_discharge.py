@@ -267,3 +267,47 @@ def test_next_trim_direction_and_bounds():
     assert discharge.next_trim(8, 490) == 7
     assert discharge.next_trim(15, 540) is None
     assert discharge.next_trim(0, 480) is None
+
+
+def test_one_trim_for_two_settings_both_orders():
+    # 540 alone wants a code above 8 and 480 alone one below; together the worse one decides
+    assert discharge.pick_trim(512, 512) == 8
+    assert discharge.pick_trim(540, 530) == discharge.pick_trim(530, 540)
+    assert discharge.pick_trim(540, 530) > 8
+    both = discharge.pick_trim(540, 480)
+    assert both == discharge.pick_trim(480, 540)
+    assert discharge.pick_trim(480) <= both <= discharge.pick_trim(540)
+    with pytest.raises(bench.BenchError):
+        discharge.pick_trim(512, -1)
+    with pytest.raises(bench.BenchError):
+        discharge.pick_trim()
+
+
+def test_worst_miss_both_orders():
+    assert discharge.worst_miss([500, 530]) == 530
+    assert discharge.worst_miss([530, 500]) == 530
+    assert discharge.worst_miss([490, 520]) == 490
+
+
+def test_sampling_error_known_answer_and_sign():
+    # four samples of 0.3 V on 12 pF: 100 mV per pF
+    assert discharge.sampling_error_pct(0.1, 0.3, 12e-12) == pytest.approx(0.0)
+    assert discharge.sampling_error_pct(0.099, 0.3, 12e-12) == pytest.approx(-1.0)
+    assert discharge.sampling_error_pct(0.05, 0.3, 12e-12) == pytest.approx(-50.0)
+    assert discharge.sampling_error_pct(0.1, 0.3, 6e-12) == pytest.approx(-50.0)
+    with pytest.raises(bench.BenchError):
+        discharge.sampling_error_pct(0.1, 0.0, 12e-12)
+    with pytest.raises(bench.BenchError):
+        discharge.sampling_error_pct(0.1, 0.3, float("nan"))
+
+
+def test_frame_line_from_frames():
+    corner = bench.Corner("tt", 1.2, 3.3, 27, "typ", "h", "n", "f")
+    base = bench.cbase_pf(8, 1.0)
+    low = {"va0": 0.3, "va4": 0.3 + 0.05}
+    high = {"va0": 0.3, "va4": 0.3 + 0.15}
+    slope, cs_zero = discharge.frame_line(corner, 8, low, high)
+    assert slope == pytest.approx(0.1)
+    assert cs_zero == pytest.approx(base)
+    with pytest.raises(bench.BenchError):
+        discharge.frame_line(corner, 8, high, low)
