@@ -1,55 +1,67 @@
-* Every unit is 0.89 of its nominal value plus four trim capacitors of 1.55%, 3.1%, 6.2% and
-* 12.4%, so CBTRIM spans 0.89 to 1.12 of nominal in steps of 1.55%. All units share one bottom
-* node and the trim capacitors of one weight share theirs: a unit whose top stays at VREF moves
-* no charge however its bottom is driven, so only the top switches follow SEL.
+* Every unit is 0.85 of its nominal value plus six trim capacitors of 0.47%, 0.94%, 1.88%, 3.76%,
+* 7.52% and 15.04%, so CBTRIM spans 0.85 to 1.146 of nominal in steps of 0.47% (code 32 gives
+* 1.0004). All units share one bottom node and the trim capacitors of one weight share theirs: a
+* unit whose top stays at VREF moves no charge however its bottom is driven, so only the top
+* switches follow SEL.
 
-.subckt cdc_cbase VDD VSS VREF CS NINT PS1 PS2 SEL0 SEL1 SEL2 SEL3 CBT0 CBT1 CBT2 CBT3
+.subckt cdc_cbase VDD VSS VREF CS NINT PS1 PS2 SEL0 SEL1 SEL2 SEL3 CBT0 CBT1 CBT2 CBT3 CBT4 CBT5
 
 * base 5 pF and pad compensation, always selected
-xc0a top0 bot cap_cmim w=38.46u l=38.46u
-xc0b top0 bot cap_cmim w=38.46u l=38.46u
-xc0t0 top0 trim0 cap_cmim w=7.13u l=7.13u
-xc0t1 top0 trim1 cap_cmim w=10.11u l=10.11u
-xc0t2 top0 trim2 cap_cmim w=14.32u l=14.32u
-xc0t3 top0 trim3 cap_cmim w=20.28u l=20.28u
-* the kit's analog pad loads CS with about 0.26 pF at 0.15 V, which the sensor switches sample with Cs
-xcpad top0 bot cap_cmim w=13.11u l=13.11u
+xc0a top0 bot cap_cmim w=37.59u l=37.59u
+xc0b top0 bot cap_cmim w=37.59u l=37.59u
+xc0t0 top0 trim0 cap_cmim w=3.91u l=3.91u
+xc0t1 top0 trim1 cap_cmim w=5.54u l=5.54u
+xc0t2 top0 trim2 cap_cmim w=7.86u l=7.86u
+xc0t3 top0 trim3 cap_cmim w=11.14u l=11.14u
+xc0t4 top0 trim4 cap_cmim w=15.78u l=15.78u
+xc0t5 top0 trim5 cap_cmim w=22.34u l=22.34u
+* the kit's analog pad loads CS with about 0.26 pF at 0.15 V, which the sensor switches sample
+* with Cs; this plate takes back 0.19 pF of it and leaves the rest to the pedestal
+xcpad top0 bot cap_cmim w=11.2u l=11.2u
 
 * 2.75 pF unit
-xc1a top1 bot cap_cmim w=40.34u l=40.34u
-xc1t0 top1 trim0 cap_cmim w=5.28u l=5.28u
-xc1t1 top1 trim1 cap_cmim w=7.49u l=7.49u
-xc1t2 top1 trim2 cap_cmim w=10.61u l=10.61u
-xc1t3 top1 trim3 cap_cmim w=15.02u l=15.02u
+xc1a top1 bot cap_cmim w=39.42u l=39.42u
+xc1t0 top1 trim0 cap_cmim w=2.88u l=2.88u
+xc1t1 top1 trim1 cap_cmim w=4.1u l=4.1u
+xc1t2 top1 trim2 cap_cmim w=5.82u l=5.82u
+xc1t3 top1 trim3 cap_cmim w=8.25u l=8.25u
+xc1t4 top1 trim4 cap_cmim w=11.69u l=11.69u
+xc1t5 top1 trim5 cap_cmim w=16.55u l=16.55u
 
 * 5.5 pF unit
-xc2a top2 bot cap_cmim w=40.34u l=40.34u
-xc2b top2 bot cap_cmim w=40.34u l=40.34u
-xc2t0 top2 trim0 cap_cmim w=7.49u l=7.49u
-xc2t1 top2 trim1 cap_cmim w=10.61u l=10.61u
-xc2t2 top2 trim2 cap_cmim w=15.02u l=15.02u
-xc2t3 top2 trim3 cap_cmim w=21.27u l=21.27u
+xc2a top2 bot cap_cmim w=39.42u l=39.42u
+xc2b top2 bot cap_cmim w=39.42u l=39.42u
+xc2t0 top2 trim0 cap_cmim w=4.1u l=4.1u
+xc2t1 top2 trim1 cap_cmim w=5.82u l=5.82u
+xc2t2 top2 trim2 cap_cmim w=8.25u l=8.25u
+xc2t3 top2 trim3 cap_cmim w=11.69u l=11.69u
+xc2t4 top2 trim4 cap_cmim w=16.55u l=16.55u
+xc2t5 top2 trim5 cap_cmim w=23.43u l=23.43u
 
 * 11 pF unit
-xc3a top3 bot cap_cmim w=46.59u l=46.59u
-xc3b top3 bot cap_cmim w=46.59u l=46.59u
-xc3c top3 bot cap_cmim w=46.59u l=46.59u
-xc3t0 top3 trim0 cap_cmim w=10.61u l=10.61u
-xc3t1 top3 trim1 cap_cmim w=15.02u l=15.02u
-xc3t2 top3 trim2 cap_cmim w=21.27u l=21.27u
-xc3t3 top3 trim3 cap_cmim w=30.1u l=30.1u
+xc3a top3 bot cap_cmim w=45.53u l=45.53u
+xc3b top3 bot cap_cmim w=45.53u l=45.53u
+xc3c top3 bot cap_cmim w=45.53u l=45.53u
+xc3t0 top3 trim0 cap_cmim w=5.82u l=5.82u
+xc3t1 top3 trim1 cap_cmim w=8.25u l=8.25u
+xc3t2 top3 trim2 cap_cmim w=11.69u l=11.69u
+xc3t3 top3 trim3 cap_cmim w=16.55u l=16.55u
+xc3t4 top3 trim4 cap_cmim w=23.43u l=23.43u
+xc3t5 top3 trim5 cap_cmim w=33.16u l=33.16u
 
 * 22 pF unit
-xc4a top4 bot cap_cmim w=46.59u l=46.59u
-xc4b top4 bot cap_cmim w=46.59u l=46.59u
-xc4c top4 bot cap_cmim w=46.59u l=46.59u
-xc4d top4 bot cap_cmim w=46.59u l=46.59u
-xc4e top4 bot cap_cmim w=46.59u l=46.59u
-xc4f top4 bot cap_cmim w=46.59u l=46.59u
-xc4t0 top4 trim0 cap_cmim w=15.02u l=15.02u
-xc4t1 top4 trim1 cap_cmim w=21.27u l=21.27u
-xc4t2 top4 trim2 cap_cmim w=30.1u l=30.1u
-xc4t3 top4 trim3 cap_cmim w=42.59u l=42.59u
+xc4a top4 bot cap_cmim w=45.53u l=45.53u
+xc4b top4 bot cap_cmim w=45.53u l=45.53u
+xc4c top4 bot cap_cmim w=45.53u l=45.53u
+xc4d top4 bot cap_cmim w=45.53u l=45.53u
+xc4e top4 bot cap_cmim w=45.53u l=45.53u
+xc4f top4 bot cap_cmim w=45.53u l=45.53u
+xc4t0 top4 trim0 cap_cmim w=8.25u l=8.25u
+xc4t1 top4 trim1 cap_cmim w=11.69u l=11.69u
+xc4t2 top4 trim2 cap_cmim w=16.55u l=16.55u
+xc4t3 top4 trim3 cap_cmim w=23.43u l=23.43u
+xc4t4 top4 trim4 cap_cmim w=33.16u l=33.16u
+xc4t5 top4 trim5 cap_cmim w=46.91u l=46.91u
 
 * shared bottom: VSS in PS1, VREF in PS2 (about 33 pF, so wide)
 xmbotl bot PS1 VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -60,10 +72,14 @@ xtrimb0 cbt0_b CBT0 VDD VSS sg13g2_inv_1
 xtrimb1 cbt1_b CBT1 VDD VSS sg13g2_inv_1
 xtrimb2 cbt2_b CBT2 VDD VSS sg13g2_inv_1
 xtrimb3 cbt3_b CBT3 VDD VSS sg13g2_inv_1
+xtrimb4 cbt4_b CBT4 VDD VSS sg13g2_inv_1
+xtrimb5 cbt5_b CBT5 VDD VSS sg13g2_inv_1
 xtrim0 trim0 PS1 PS2 CBT0 cbt0_b VREF VSS cdc_cbase_trimsw
 xtrim1 trim1 PS1 PS2 CBT1 cbt1_b VREF VSS cdc_cbase_trimsw
 xtrim2 trim2 PS1 PS2 CBT2 cbt2_b VREF VSS cdc_cbase_trimsw
 xtrim3 trim3 PS1 PS2 CBT3 cbt3_b VREF VSS cdc_cbase_trimsw
+xtrim4 trim4 PS1 PS2 CBT4 cbt4_b VREF VSS cdc_cbase_trimsw
+xtrim5 trim5 PS1 PS2 CBT5 cbt5_b VREF VSS cdc_cbase_trimsw
 
 * top switches: NINT in PS2 when selected, otherwise VREF
 xselb0 sel0_b SEL0 VDD VSS sg13g2_inv_1

@@ -7,7 +7,7 @@ Xmp_boost_off IBN_BST BOOST VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.1
 
 * tail
 Xmp_tail TAIL IBN_OTA VDD VDD sg13_lv_pmos w=6u l=2u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u  $ 30 nA
-Xmp_tail_boost TAIL IBN_BST VDD VDD sg13_lv_pmos w=28u l=1u ng=14 as=5.92p ad=5.32p ps=37.92u pd=33.32u  $ 7 uA
+Xmp_tail_boost TAIL IBN_BST VDD VDD sg13_lv_pmos w=48u l=1u ng=24 as=10.12p ad=9.52p ps=64.52u pd=59.92u  $ 12 uA
 
 * input pair
 Xmp_inp FOLDL INP TAIL TAIL sg13_lv_pmos w=40u l=0.35u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u  $ weak inversion at 3.5 uA
@@ -29,9 +29,9 @@ Xmp_loadr LOADR DIOL VDD VDD sg13_lv_pmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.
 
 * bias feeds
 Xmp_feedn VBN IBN_OTA VDD VDD sg13_lv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xmp_feedn_boost VBN IBN_BST VDD VDD sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xmp_feedn_boost VBN IBN_BST VDD VDD sg13_lv_pmos w=4.4u l=1u as=1.5p ad=1.5p ps=9.48u pd=9.48u  $ sinks at 8.8 boost units, 1.4 above the input pair
 Xmp_feedc VCN IBN_OTA VDD VDD sg13_lv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xmp_feedc_boost VCN IBN_BST VDD VDD sg13_lv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+Xmp_feedc_boost VCN IBN_BST VDD VDD sg13_lv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * nmos bias
 Xmn_bsink VBN VBN VSS VSS sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u

@@ -18,9 +18,7 @@ rhold high_s hold_b 1k
 rps2 high_s ps2 1k
 rfollowb high_s follow_b 1k
 rsel3 high_s sel3 1k
-rcbt0 high_s cbt0 1k
-rcbt1 high_s cbt1 1k
-rcbt2 high_s cbt2 1k
+rcbt5 high_s cbt5 1k
 rtrim3 high_s trim3 1k
 rnrst high_s nrst 1k
 rfollow high_s follow 1k
@@ -32,7 +30,7 @@ rboostoffb high_s boost_off_b 1k
 rsensor cs sensor 1k
 csensor sensor 0 31p
 xbias vdd vddh 0 boost boost_b ibn_ota ibn_bst ibn_cas cdc_bias
-xcbase vdd 0 vref cs nint 0 ps2 0 0 0 sel3 cbt0 cbt1 cbt2 0 cdc_cbase
+xcbase vdd 0 vref cs nint 0 ps2 0 0 0 sel3 0 0 0 0 0 cbt5 cdc_cbase
 xintegrator vdd 0 vref nint inm loop platea 0 0 integ 0 hold_b cdc_integrator
 xcomparator vdd 0 nint platea 0 comp cdc_comparator
 xcore vdd vddh 0 vref inm amp nint 0 follow_b 0 0 boost boost_b ibn_ota ibn_bst ibn_cas
