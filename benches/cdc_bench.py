@@ -39,7 +39,7 @@ def ramp(level):
 def cbtrim_factor(code):
     if not 0 <= code < 2 ** CBTRIM_BITS:
         raise BenchError(f"CBTRIM code {code} out of range")
-    return 0.85 + 0.0047 * code
+    return 0.85 + 0.00468 * code
 
 
 def cbase_pf(setting, mim_factor, cbtrim=CBTRIM_NOMINAL):

@@ -135,3 +135,77 @@ Second set of cases
      - The supply bench scales the code shift at 1 pF by four to the top of the range and
        prints that as code_shift (0 codes at tt in CI).
      - ``supply`` (code_shift and code_shift_1pf).
+
+Findings on the first build
+---------------------------
+
+The first transistor build was read as netlists and waveforms, and the revised plan was read
+again by a reviewer who had only the specification and the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - At fast the off lv switches on X and Cref leak nanoamperes, the mirror copies that into
+       NINT, and the packet step reads double (code_step 61).
+     - serious
+     - Both Cref switches, the follower-gate clamp and NINT's own switches in cdc_integrator are
+       thick-oxide, which leave X with about 10 pA. The bank's switches on NINT and the
+       mirror's idle output are listed with their figures in ``signoff/pending``.
+     - Rows ``idle_drift`` and ``packet_error`` (``discharge``) at tt, slow and fast;
+       doc/notes/cdc_core-switch-leakage.rst.
+   * - R12
+     - X ends PD2 above VREF, by 17 mV at tt and more at fast, so every packet carries a gain
+       term that moves with corner.
+     - minor
+     - None in the circuit yet. The bench prints the term and the mirror trim absorbs it at a
+       corner.
+     - ``discharge`` x_end_mv at every corner.
+   * - R13
+     - Sampling at slow and setting 8 ends 8.3% short, and the residual differs by setting.
+     - serious
+     - Settling is held to 1% at settings 0 and 8, and full scale is judged at both settings
+       with one TRIM code.
+     - Row ``sampling_error`` and ``full_scale`` (``discharge``).
+   * - R14
+     - A packet run stopped on a time step at the cycle where plate A is tied to VDD.
+     - minor
+     - Not recurred at tt after the switch changes; a run that stops is run again with a
+       smaller largest step, and every bench prints its most attempts.
+     - ``discharge`` most_attempts, ``conversion`` attempts a conversion.
+   * - R15
+     - TRIM steps, the pad compensation and the comparator offset left no room for both 5.0 pF
+       at setting 0 and 31.0 pF at setting 8 inside the code range.
+     - serious
+     - A 544-packet count in a 552-cycle frame, a pedestal of about 16 codes and a 6-bit
+       CBTRIM over -15% to +15%.
+     - Row ``range_margin`` (``discharge``, 40 samples a corner); controller test for the
+       frame and the count.
+   * - R16
+     - Chopping cannot be built in a single-ended folded cascode.
+     - serious
+     - The OTA offset is taken as a gain error (TRIM) and a scale error of Cb (CBTRIM).
+     - Row ``range_margin`` under mismatch.
+   * - R17
+     - The offset equation counted the offset once too often.
+     - minor
+     - The sampling and discharge offsets are kept apart in the equation and in the model.
+     - The model, not built yet (``signoff/pending``).
+   * - R18
+     - The drawn core's own row could not load X or break the loop.
+     - serious
+     - X, FG and INM become labelled pins of the drawn cdc_core, with the X-to-INM switch on
+       its own enable.
+     - Row ``core_pm_discharge`` of ``signoff/core.toml``, not built yet (``signoff/pending``).
+   * - R19
+     - The CPU bill was never added up.
+     - serious
+     - Bench by bench from CI's measured times in the README; mismatch only through the
+       bench-driven chain; whole conversions only in the rows that name them.
+     - The CPU table in the README.

@@ -9,7 +9,7 @@ import code_range  # noqa: E402
 
 SLOPE = 0.1
 PACKET = SLOPE / 128
-STEP_PF = 27.0 * 0.0047 / 1.0004
+STEP_PF = 27.0 * 0.00468 / 0.99976
 
 
 def test_frame_line_known_answer():
@@ -53,7 +53,7 @@ def test_range_margin_known_answer():
                                                 1.2, 0.3)
     assert cbtrim == 33
     assert high == pytest.approx(543 - (536 - 128 * STEP_PF))
-    assert low == pytest.approx(16 - 128 * 5.0 * 0.0047 / 1.0004)
+    assert low == pytest.approx(16 - 128 * 5.0 * 0.00468 / 0.99976)
 
 
 def test_range_margin_top_too_low_trims_down():

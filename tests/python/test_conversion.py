@@ -36,9 +36,9 @@ def test_missing_code_pin_fails():
 
 
 def test_cbase_at_corner():
-    assert bench.cbase_pf(0, 1.0, 32) == pytest.approx(5.0 * 1.0004)
-    assert bench.cbase_pf(8, 1.1, 32) == pytest.approx(27.0 * 1.1 * 1.0004)
-    assert bench.cbase_pf(8, 0.9, 63) == pytest.approx(27.0 * 0.9 * 1.1461)
+    assert bench.cbase_pf(0, 1.0, 32) == pytest.approx(5.0 * 0.99976)
+    assert bench.cbase_pf(8, 1.1, 32) == pytest.approx(27.0 * 1.1 * 0.99976)
+    assert bench.cbase_pf(8, 0.9, 63) == pytest.approx(27.0 * 0.9 * 1.14484)
     assert bench.cbase_pf(8, 1.0, 0) == pytest.approx(27.0 * 0.85)
     with pytest.raises(bench.BenchError):
         bench.cbase_pf(9, 1.0)
