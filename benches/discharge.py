@@ -203,9 +203,11 @@ def deck(corner, trim, cycles, offset_pf, setting):
             lines.append(f"v{prefix}{index} {prefix}{index}_source 0 {level}")
             lines.append(f"r{prefix}{index} {prefix}{index}_source {prefix}{index} 1k")
     lines += ["",
-              "* sensor with its series resistance",
+              "* sensor with its series resistance, and the kit pad's capacitance on CS as in the",
+              "* whole-converter benches",
               f"csense sensor 0 {cs_pf:.6f}p",
               "rsense sensor cs 1k",
+              f"cpad cs 0 {bench.PAD_PF}p",
               "",
               "xcbase vdd 0 vref cs nint ps1 ps2 sel0 sel1 sel2 sel3 cbtrim0 cbtrim1 cbtrim2 cbtrim3"
               " cbtrim4 cbtrim5 cdc_cbase",
