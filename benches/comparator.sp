@@ -15,17 +15,18 @@ vcmp vddc 0 {vdd}
 vgnd vss 0 0
 
 * strobe through the drivers' buffer
-vstrobe strobe_src vss pwl(0 0 4u 0 4.02u {vdd} 7.82u {vdd} 7.84u 0 12u 0) r=4u
-rstrobe strobe_src strobe_in 1k
+vstrobe strobe_in vss pwl(0 0 4u 0 4.02u {vdd} 7.82u {vdd} 7.84u 0 12u 0) r=4u
 xstrobe strobe strobe_in vdd vss sg13g2_buf_2
 * clock pin current probe
 vclk strobe clk 0
 
-* plate a held at vdd through its pmos switch
+* plate a held at vdd through the integrator's pmos switch
 vinn inn_src vss {vdd}
-rinn inn_src inn 10k
+xhold inn vss inn_src inn_src sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+cw_platea inn vss 20f
 
-* nint on 12 pF, the source shaped so that nint steps in 1 us and then ramps linearly
+* nint on cint, whose other plate is plate a as in the converter, so that a kick on plate a
+* reaches nint too; the source is shaped so that nint steps in 1 us and then ramps linearly
 vinp inp_src vss pwl(
 + 0 {vdd - dv}
 + 16.5u {vdd - dv}   16.51u {vdd - dv + jump}   17.5u {vdd + dv + jump}   17.51u {vdd + dv}
@@ -35,7 +36,7 @@ vinp inp_src vss pwl(
 + 65.51u {vdd + ramp_lo + slew}
 + 193.5u {vdd + ramp_hi + slew} )
 rinp inp_src nint 1meg
-xnint nint vss cap_cmim w=89.44u l=89.44u
+xnint nint inn cap_cmim w=89.44u l=89.44u
 * inp pin current probe
 vkick nint inp 0
 
