@@ -26,8 +26,8 @@ xct tail VSS cap_cmim w=3.3u l=3.3u
 * regenerative latch, started by the preamp tail as it charges up
 xl1 p2 dn src2 VSS sg13_lv_nmos w=0.6u l=0.3u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xl2 n2 dp src2 VSS sg13_lv_nmos w=0.6u l=0.3u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-* a long thin-oxide nmos leaks more than a short one (about 3 nA here at 70 C), so the strobe
-* stacks a short one under it
+* a long thin-oxide nmos leaks more than a short one (about 3 nA here at 70 C), so a short one
+* on the strobe is stacked under it
 xlt src2 tail lts VSS sg13_lv_nmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xls lts CLK VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xln1 outp_b outn_b p2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
