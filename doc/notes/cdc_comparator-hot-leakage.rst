@@ -16,7 +16,7 @@ A first attempt lengthened the thin-oxide devices to 0.3 um and raised the idle 
 With the strobe low the idle current was then 0.5 nA, but the energy at the fast corner was
 still 140 fJ. Integrating each PMOS drain current over a cycle showed 21 fC drawn during the
 3.3 us of strobe after the decision, through the thin-oxide precharge devices of the nodes the
-latch had pulled to ground and through the off PMOS of the latch. A further 20 fC recharged the
+latch had pulled to ground and through the off PMOS of the latch. A further 23 fC recharged the
 integration nodes, most of it the charge the tail capacitor had taken.
 
 The comparator now uses thick-oxide devices for the clock inverter, the precharge devices, the
