@@ -6,47 +6,52 @@
 Xmp_cas_low CASM CASM VDDH VDDH sg13_hv_pmos w=4.8u l=1.2u ng=4 as=1.272p ad=0.912p ps=9.32u pd=6.32u
 Xmp_cas_high IBN_CAS IBN_CAS CASM VDDH sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* every ratio below is a count of 1.2 um by 1.2 um fingers, so k = (24 + TRIM) / 64
-Xmp_in MIN MIN VDDH VDDH sg13_hv_pmos w=76.8u l=1.2u ng=64 as=26.11p ad=26.11p ps=197.1u pd=197.1u
+* every ratio below is a count of 0.4 um by 3.6 um fingers, so k = (24 + TRIM) / 64. Between
+* packets MIN rests near VDDH and each output finger leaks its zero-bias current into NINT, which
+* scales with W/L: 1/9 keeps the 1.44 um^2 finger area for matching and leaks 0.11 pA at 70 C.
+Xmp_in MIN MIN VDDH VDDH sg13_hv_pmos w=25.6u l=3.6u ng=64 as=8.704p ad=8.704p ps=94.72u pd=94.72u
 
 * fixed output
-Xmp_out DFIX MIN VDDH VDDH sg13_hv_pmos w=28.8u l=1.2u ng=24 as=9.792p ad=9.792p ps=73.92u pd=73.92u
+Xmp_out DFIX MIN VDDH VDDH sg13_hv_pmos w=9.6u l=3.6u ng=24 as=3.264p ad=3.264p ps=35.52u pd=35.52u
 Xmp_cas_fix OUT IBN_CAS DFIX VDDH sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* The pass and park switches are long because an off one leaks into MIN, which the mirror then
+* subtracts from every packet.
 
 * trim bit 0
 Xlevel0 VDD VDDH VSS TRIM0 TRH0 sg13g2_LevelUp
 Xmn_inv0 TRL0 TRH0 VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 Xmp_inv0 TRL0 TRH0 VDDH VDDH sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-Xmp_pass0 GATE0 TRL0 MIN VDDH sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-Xmp_park0 GATE0 TRH0 VDDH VDDH sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-Xmp_trim0 DTRIM0 GATE0 VDDH VDDH sg13_hv_pmos w=1.2u l=1.2u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
+Xmp_pass0 GATE0 TRL0 MIN VDDH sg13_hv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xmp_park0 GATE0 TRH0 VDDH VDDH sg13_hv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xmp_trim0 DTRIM0 GATE0 VDDH VDDH sg13_hv_pmos w=0.4u l=3.6u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 Xmp_cas_trim0 OUT IBN_CAS DTRIM0 VDDH sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * trim bit 1
 Xlevel1 VDD VDDH VSS TRIM1 TRH1 sg13g2_LevelUp
 Xmn_inv1 TRL1 TRH1 VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 Xmp_inv1 TRL1 TRH1 VDDH VDDH sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-Xmp_pass1 GATE1 TRL1 MIN VDDH sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-Xmp_park1 GATE1 TRH1 VDDH VDDH sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-Xmp_trim1 DTRIM1 GATE1 VDDH VDDH sg13_hv_pmos w=2.4u l=1.2u ng=2 as=0.816p ad=0.816p ps=6.16u pd=6.16u
+Xmp_pass1 GATE1 TRL1 MIN VDDH sg13_hv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xmp_park1 GATE1 TRH1 VDDH VDDH sg13_hv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xmp_trim1 DTRIM1 GATE1 VDDH VDDH sg13_hv_pmos w=0.8u l=3.6u ng=2 as=0.272p ad=0.272p ps=2.96u pd=2.96u
 Xmp_cas_trim1 OUT IBN_CAS DTRIM1 VDDH sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * trim bit 2
 Xlevel2 VDD VDDH VSS TRIM2 TRH2 sg13g2_LevelUp
 Xmn_inv2 TRL2 TRH2 VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 Xmp_inv2 TRL2 TRH2 VDDH VDDH sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-Xmp_pass2 GATE2 TRL2 MIN VDDH sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-Xmp_park2 GATE2 TRH2 VDDH VDDH sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-Xmp_trim2 DTRIM2 GATE2 VDDH VDDH sg13_hv_pmos w=4.8u l=1.2u ng=4 as=1.632p ad=1.632p ps=12.32u pd=12.32u
+Xmp_pass2 GATE2 TRL2 MIN VDDH sg13_hv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xmp_park2 GATE2 TRH2 VDDH VDDH sg13_hv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xmp_trim2 DTRIM2 GATE2 VDDH VDDH sg13_hv_pmos w=1.6u l=3.6u ng=4 as=0.544p ad=0.544p ps=5.92u pd=5.92u
 Xmp_cas_trim2 OUT IBN_CAS DTRIM2 VDDH sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * trim bit 3
 Xlevel3 VDD VDDH VSS TRIM3 TRH3 sg13g2_LevelUp
 Xmn_inv3 TRL3 TRH3 VSS VSS sg13_hv_nmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 Xmp_inv3 TRL3 TRH3 VDDH VDDH sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-Xmp_pass3 GATE3 TRL3 MIN VDDH sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-Xmp_park3 GATE3 TRH3 VDDH VDDH sg13_hv_pmos w=0.3u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-Xmp_trim3 DTRIM3 GATE3 VDDH VDDH sg13_hv_pmos w=9.6u l=1.2u ng=8 as=3.264p ad=3.264p ps=24.64u pd=24.64u
+Xmp_pass3 GATE3 TRL3 MIN VDDH sg13_hv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xmp_park3 GATE3 TRH3 VDDH VDDH sg13_hv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xmp_trim3 DTRIM3 GATE3 VDDH VDDH sg13_hv_pmos w=3.2u l=3.6u ng=8 as=1.088p ad=1.088p ps=11.84u pd=11.84u
 Xmp_cas_trim3 OUT IBN_CAS DTRIM3 VDDH sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * wire
