@@ -19,8 +19,8 @@ Design
 The units are now 0.4 um by 3.6 um. The floor scales with W/L, and 1/9 against 1 cuts it by
 about seven times at the fast corner, while the unit keeps its 1.44 um^2, so the output keeps
 46 um^2 at TRIM 8 and the input 92 um^2. All fingers have one width, so k = (24 + TRIM) / 64 is
-still a finger count and the trim law is unchanged. The units need about 80 mV more gate voltage,
-which only lowers MIN.
+still a finger count and the trim law is unchanged. The units need 70 to 100 mV more gate voltage at
+the same current, which only lowers MIN.
 
 The trim pass and park switches are 0.3 um by 2 um instead of 0.45 um long. An off pass switch has
 MIN on one side and its parked gate at VDDH on the other, and at 0.45 um the three off ones put
@@ -31,8 +31,8 @@ MIN is parked at VDDH while FOLLOW is low by a long hv PMOS in cdc_follower, dri
 LevelUp shifter. This removes the recovery term and makes MIN the same at the start of every count.
 
 Parking the cascode gates of the unused trim bits was not needed. With the longer units the
-7 parked fingers leak about 1.5 pA together at TRIM 8, and most of that is the cascode drain
-junctions rather than the fingers.
+7 parked fingers leak about 1.5 pA together at TRIM 8. About 0.2 pA of that a branch does not
+scale with the branch's finger count and comes from its cascode.
 
 Results
 -------
