@@ -43,8 +43,14 @@ Xmirror VDD VDDH VSS MIN NINT IBN_CAS TRIM0 TRIM1 TRIM2 TRIM3 cdc_mirror
 * MIN is parked at VDDH while the follower is off. The input diode alone would take milliseconds
 * to bring MIN up after the last packet or the supply ramp, and the mirror copies that recovery
 * into NINT, so every count starts from the same MIN instead.
-Xlevel_follow VDD VDDH VSS FOLLOW FOLLOW_H sg13g2_LevelUp
 Xmp_min_park MIN FOLLOW_H VDDH VDDH sg13_hv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* thick-oxide level shifter for the park gate; the kit's LevelUp draws several nA from VDD at the
+* fast corner, this one about 20 pA from VDDH
+Xmn_shift FOLLOW_H FOLLOW_B VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xmn_shift_b FOLLOW_HB FOLLOW VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+Xmp_shift FOLLOW_H FOLLOW_HB VDDH VDDH sg13_hv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+Xmp_shift_b FOLLOW_HB FOLLOW_H VDDH VDDH sg13_hv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * wire; both Cref switches sit at Cref's top-plate contact, so that the route to the rest of X
 * is on X and CREF is a short stub, since every femtofarad on CREF is 1.6% on the packet

@@ -27,8 +27,9 @@ MIN on one side and its parked gate at VDDH on the other, and at 0.45 um the thr
 about 12 pA into MIN at the fast corner during a count, which the mirror subtracts from every
 packet.
 
-MIN is parked at VDDH while FOLLOW is low by a long hv PMOS in cdc_follower, driven through a
-LevelUp shifter. This removes the recovery term and makes MIN the same at the start of every count.
+MIN is parked at VDDH while FOLLOW is low by a long hv PMOS in cdc_follower, whose gate comes from
+a cross-coupled thick-oxide level shifter driven by FOLLOW and FOLLOW_B. This removes the recovery
+term and makes MIN the same at the start of every count.
 
 Parking the cascode gates of the unused trim bits was not needed. With the longer units the
 7 parked fingers leak about 1.5 pA together at TRIM 8. About 0.2 pA of that a branch does not
@@ -88,17 +89,17 @@ output read the following.
      - After
    * - tt
      - 28.4 pA
-     - 0.05 pA
+     - 0.09 pA
    * - slow
      - 0.01 pA
-     - 0.01 pA
+     - 0.02 pA
    * - fast
      - 57.8 pA
-     - 3.9 pA
+     - 5.4 pA
 
-The fast figure after the change is low because the park switch's channel charge leaves MIN about
-14 mV above VDDH when FOLLOW rises, which reverse-biases the output fingers for the length of
-the run. Over a long idle MIN settles at the 9.7 pA point above.
+The fast figure after the change is below the 9.7 pA above because the park switch's channel
+charge leaves MIN above VDDH when FOLLOW rises (7.6 mV at the first quiet cycle, 2.5 mV at the
+last), which reverse-biases the output fingers. Over a long idle MIN settles at the 9.7 pA point.
 
 During a count MIN stays 0.27 V or more below VDDH at the fast corner, so the floor plays no
 part. Fitting the mirror's output to inputs of 1, 2 and 4 nA gives the standing offset that a
@@ -123,17 +124,17 @@ cdc_cbase's switches on NINT as hv NMOS in a scratch copy.
      - 2.08
      - -0.82
      - 0.08
-     - 1.43
+     - 1.50
    * - slow
      - 0.30
      - 1.01
      - 0.00
-     - 1.42
+     - 1.43
    * - fast
-     - 19.1
+     - 19.0
      - -15.2
-     - 0.35
-     - 2.08
+     - 0.42
+     - 2.14
 
 With cdc_cbase as it stands, NINT loses charge through that block's switches at every corner
 except the slow one. The mirror's idle output used to cover part of that loss, 28 pA at typical,

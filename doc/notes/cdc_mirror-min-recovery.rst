@@ -15,12 +15,12 @@ the long units. MIN (about 0.27 pF of gate) was still 100 mV below VDDH and risi
 displacement current. The outputs copy the diode current at k, so the recovery reached NINT as if
 it were leakage, and longer units made the recovery slower.
 
-The fix is a PMOS in cdc_follower that parks MIN at VDDH while FOLLOW is low (0.3 um by 2 um, gate
-from a LevelUp shifter of FOLLOW, off with its gate at VDDH during the count). MIN then starts
+The fix is a PMOS in cdc_follower that parks MIN at VDDH while FOLLOW is low (0.3 um by 2 um, off
+with its gate at VDDH during the count). MIN then starts
 every count from VDDH, so the charge that the first packets spend on MIN's gate is the same in
-every frame. With it the idle run gave 3.9 pA at the fast corner. The park switch's channel charge
-leaves MIN about 14 mV above VDDH when it opens, which decays over milliseconds and only lowers the
-floor meanwhile.
+every frame. With it the idle run gave 5.4 pA at the fast corner. The park switch's channel charge
+leaves MIN a few millivolts above VDDH when it opens, which decays over milliseconds and only
+lowers the floor meanwhile.
 
 The first packets of a count now take MIN down from VDDH rather than from wherever it recovered to
 since the last frame. In the idle run MIN recovered about 0.11 V in the first 64 us (the eight
@@ -28,3 +28,9 @@ cycles between two counts) from its level in a count, 0.27 V below VDDH at the f
 these figures the park adds about 0.17 V at 0.27 pF, or about 23 fC on NINT (two packets), to the
 mirror's gate charge at the first packet at the fast corner. The whole-converter benches were not
 run on this.
+
+The park gate was first driven by the kit's sg13g2_LevelUp. Alone at its operating point that cell
+drew 4.2 nA from VDD with its input low and 9.5 nA with it high at the fast corner (0.17 nA at
+typical), so the gate now comes from four thick-oxide devices, two NMOS switched by FOLLOW and
+FOLLOW_B and two cross-coupled PMOS, which drew 17 pA from VDDH at the fast corner and switched
+within 0.1 us at every corner. The trim bits in cdc_mirror still use LevelUp cells.
