@@ -9,22 +9,22 @@ had fallen by about seven times.
 The input diode brings MIN up to VDDH only through its own subthreshold current. After the supply
 ramp, or after the follower has pulled charge from MIN, the diode's current falls roughly as
 C_MIN n V_T / t, which does not depend on the unit size, and once MIN is within a few V_T of VDDH
-it falls with a time constant of C_MIN V_T over the input's zero-bias current, about 0.6 ms with
-the long units. MIN (about 0.27 pF of gate) was still 100 mV below VDDH and rising 20 mV over the
-16 quiet cycles, and the gate currents of the input and output fingers showed about 55 pA of
-displacement current. The outputs copy the diode current at k, so the recovery reached NINT as if
+it falls with a time constant of C_MIN V_T over the input's zero-bias current, which works out at
+about 0.6 ms with the long units. With 0.4 um by 3.6 um units MIN (about 0.27 pF of gate) was
+still about 0.1 V below VDDH and rose 30 mV over the 16 quiet cycles, and the gate terminals of
+the input and output fingers carried 58 pA of displacement current. The outputs copy the diode current at k, so the recovery reached NINT as if
 it were leakage, and longer units made the recovery slower.
 
 The fix is a PMOS in cdc_follower that parks MIN at VDDH while FOLLOW is low (0.3 um by 2 um, off
-with its gate at VDDH during the count). MIN then starts
-every count from VDDH, so the charge that the first packets spend on MIN's gate is the same in
-every frame. With it the idle run gave 5.4 pA at the fast corner. The park switch's channel charge
+with its gate at VDDH during the count). MIN then starts every count from VDDH, so the charge that
+the first packets spend on MIN's gate is the same in every frame. With it the idle run gave 5.4 pA at the fast corner. The park switch's channel charge
 leaves MIN a few millivolts above VDDH when it opens, which decays over milliseconds and only
 lowers the floor meanwhile.
 
 The first packets of a count now take MIN down from VDDH rather than from wherever it recovered to
-since the last frame. In the idle run MIN recovered about 0.11 V in the first 64 us (the eight
-cycles between two counts) from its level in a count, 0.27 V below VDDH at the fast corner. From
+since the last frame. In the idle run with the long units MIN rose 0.11 V in the first 64 us (the
+eight cycles between two counts) after the supply ramp, from close to its level in a count, which
+is 0.27 V below VDDH at the fast corner. From
 these figures the park adds about 0.17 V at 0.27 pF, or about 23 fC on NINT (two packets), to the
 mirror's gate charge at the first packet at the fast corner. The whole-converter benches were not
 run on this.
