@@ -8,14 +8,15 @@ Xmp_cas_high IBN_CAS IBN_CAS CASM VDDH sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68
 
 * every ratio below is a count of 0.4 um by 3.6 um fingers, so k = (24 + TRIM) / 64. Between
 * packets MIN rests near VDDH and each output finger leaks its zero-bias current into NINT, which
-* scales with W/L: 1/9 keeps the 1.44 um^2 finger area for matching and leaks 0.11 pA at 70 C.
+* scales with W/L: 1/9 keeps the 1.44 um^2 finger area for matching and leaks about 0.13 pA a
+* finger at the fast corner.
 Xmp_in MIN MIN VDDH VDDH sg13_hv_pmos w=25.6u l=3.6u ng=64 as=8.704p ad=8.704p ps=94.72u pd=94.72u
 
 * fixed output
 Xmp_out DFIX MIN VDDH VDDH sg13_hv_pmos w=9.6u l=3.6u ng=24 as=3.264p ad=3.264p ps=35.52u pd=35.52u
 Xmp_cas_fix OUT IBN_CAS DFIX VDDH sg13_hv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* The pass and park switches are long because an off one leaks into MIN, which the mirror then
+* the pass and park switches are long because an off one leaks into MIN, which the mirror then
 * subtracts from every packet.
 
 * trim bit 0
