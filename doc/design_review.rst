@@ -209,3 +209,62 @@ again by a reviewer who had only the specification and the plan.
      - Bench by bench from CI's measured times in the README; mismatch only through the
        bench-driven chain; whole conversions only in the rows that name them.
      - The CPU table in the README.
+
+Proposed below-range check
+--------------------------
+
+NINT rises above VDD when the sensor is below the selected base (row ``nint_below_range``,
+1.55 V at fast). The fix proposed is a small PMOS-input comparator that checks plate A against
+VREF less about 60 mV before the lift, so that the controller skips the lift and reports code 0.
+The proposal was reviewed, before any of it was built, against the specification and the plan
+alone. It is not built; the row stays in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - Strobed in the break cycle, the check reads plate A while plate A and NINT float
+       together on about 0.1 pF: leakage (about 41 mV for 1 nA over 4 us at fast), switch
+       charge and the check's own kickback move plate A but not the voltage across Cint, so at
+       fast a sensor 1.3 pF below its base is not caught and NINT reaches about 1.46 V.
+     - serious
+     - Strobe in the closing PHI1 of the last sample cycle, while the OTA still holds NINT and
+       drives plate A.
+     - Not built.
+   * - B2
+     - The rows proposed (3 pF below the base, and the check alone between sources) cannot see
+       B1: the worst peak comes from a sensor just above the trip point.
+     - serious
+     - Conversions at fast with the sensor about 0.6, 0.9 and 1.3 pF below the base, each
+       printing plate A and NINT at the strobe, and a case at the bottom of the range that must
+       read the pedestal, not 0.
+     - Not built.
+   * - B3
+     - The check's output collapses on the falling PHI1 edge that clocks the controller.
+     - minor
+     - An output set-reset latch, as in cdc_comparator.
+     - Not built.
+   * - B4
+     - A capacitor step on one input cannot set the threshold: on VREF it divides by 46 pF, on
+       plate A by a parasitic that the schematic lacks.
+     - minor
+     - Unequal input devices, or a step on an inner node.
+     - Not built.
+   * - B5
+     - Reusing the stop path gives code 1023, a stale OVR and no DONE edge through the result
+       clock gate.
+     - minor
+     - An explicit branch for code 0 with OVR cleared and DONE set, and its condition in the
+       clock gate; the model and the Icarus bench drive the new input.
+     - Not built.
+   * - B6
+     - A 30 mV lower bound on the threshold leaves about 11 mV against false code 0 at slow.
+     - minor
+     - Removed by the strobe of B1.
+     - Not built.
