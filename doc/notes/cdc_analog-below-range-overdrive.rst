@@ -23,7 +23,8 @@ Attempts
    at the bottom of the range.
 
 What is left is a check before the lift: a small comparator with a PMOS pair that compares
-plate A with VREF less about 60 mV in the cycle after the samples, so that the controller
-leaves plate A and NINT at VREF and reports code 0 without lifting. It adds a block and a
-controller input, so it needs the review that every change of the architecture gets before it
-is built. The row stays in `signoff/pending`.
+plate A with VREF less about 60 mV, so that the controller leaves plate A and NINT at VREF and
+reports code 0 without lifting. It adds a block and a controller input. Its review (B1 to B6 in
+doc/design_review.rst) moved the strobe into the last sample cycle, while the OTA still drives
+plate A, and asked for conversions just past the trip point. It is not built, and the row
+stays in `signoff/pending`.
