@@ -86,22 +86,24 @@ xselb0 sel0_b SEL0 VDD VSS sg13g2_inv_1
 xselb1 sel1_b SEL1 VDD VSS sg13g2_inv_1
 xselb2 sel2_b SEL2 VDD VSS sg13g2_inv_1
 xselb3 sel3_b SEL3 VDD VSS sg13g2_inv_1
-xtop0 top0 NINT VREF PS1 PS2 VDD VSS VSS cdc_cbase_topsw
-xtop1 top1 NINT VREF PS1 PS2 SEL0 sel0_b VSS cdc_cbase_topsw
-xtop2 top2 NINT VREF PS1 PS2 SEL1 sel1_b VSS cdc_cbase_topsw
-xtop3 top3 NINT VREF PS1 PS2 SEL2 sel2_b VSS cdc_cbase_topsw
-xtop4 top4 NINT VREF PS1 PS2 SEL3 sel3_b VSS cdc_cbase_topsw
+xtop0 top0 NINT VREF PS1 PS2 VDD VSS VSS cdc_cbase_topsw1
+xtop1 top1 NINT VREF PS1 PS2 SEL0 sel0_b VSS cdc_cbase_topsw1
+xtop2 top2 NINT VREF PS1 PS2 SEL1 sel1_b VSS cdc_cbase_topsw1
+xtop3 top3 NINT VREF PS1 PS2 SEL2 sel2_b VSS cdc_cbase_topsw2
+xtop4 top4 NINT VREF PS1 PS2 SEL3 sel3_b VSS cdc_cbase_topsw4
 
 * sensor: CS to VSS in PS1, to NINT in PS2 through a T whose middle rests at VREF, so that the
-* switch on NINT never has VSS under it during the count
+* switch on NINT never has VSS under it during the count. The switch on NINT closes after and
+* opens after the one on CS: its channel charge then comes from and goes back to NINT alone
+* instead of following the sensor, which would move the pedestal with Cs.
 xmcsl CS ps1_cs VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmcs1 CS ps2_cs csmid VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmcs2 csmid PS2 NINT VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmcs1 CS PS2 csmid VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmcs2 NINT ps2_cs csmid VSS sg13_hv_nmos w=24u l=0.45u ng=4 as=6.36p ad=4.56p ps=38.12u pd=25.52u  $ 6 kOhm at slow with xmcs1
 xmcsr csmid PS1 VREF VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* The switches at CS get gate edges of some 20 ns from weak inverters. The kit pad's ESD diode
-* stalls ngspice when CS moves in under a nanosecond, and a slow edge also puts less switching
-* charge onto the sensor line.
+* The switch that grounds CS and the one that joins the sensor to NINT get gate edges of some
+* 20 ns from weak inverters. The kit pad's ESD diode stalls ngspice when CS moves in under a
+* nanosecond, and a slow edge also puts less switching charge onto the sensor line.
 xps1b ps1_b PS1 VDD VSS sg13g2_inv_1
 xps2b ps2_b PS2 VDD VSS sg13g2_inv_1
 xslow1p ps1_cs ps1_b VDD VDD sg13_lv_pmos w=0.15u l=6u as=0.051p ad=0.051p ps=0.98u pd=0.98u
@@ -115,14 +117,30 @@ cw_cs CS VSS 15f
 cw_bot bot VSS 40f
 .ends cdc_cbase
 
-* the select switch sits on the unit's side, so that the switch on NINT has VREF under it while
-* the unit rests
-.subckt cdc_cbase_topsw TOP NINT VREF PS1 PS2 SEL SEL_B VSS
+* The select switch sits on the unit's side, so that the switch on NINT has VREF under it while
+* the unit rests. The switch on NINT is thick-oxide: an off lv NMOS with its drain on NINT near
+* 1.1 V loses about 6 pA/um to the bulk at the fast corner whatever its source does, the hv
+* NMOS a few fA. Its width follows the unit's capacitance, since it is near threshold at slow.
+.subckt cdc_cbase_topsw1 TOP NINT VREF PS1 PS2 SEL SEL_B VSS
 xmr TOP PS1 VREF VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmrs TOP SEL_B VREF VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xms TOP SEL mid VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmn mid PS2 NINT VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-.ends cdc_cbase_topsw
+xmn NINT PS2 mid VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+.ends cdc_cbase_topsw1
+
+.subckt cdc_cbase_topsw2 TOP NINT VREF PS1 PS2 SEL SEL_B VSS
+xmr TOP PS1 VREF VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmrs TOP SEL_B VREF VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xms TOP SEL mid VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmn NINT PS2 mid VSS sg13_hv_nmos w=8u l=0.45u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+.ends cdc_cbase_topsw2
+
+.subckt cdc_cbase_topsw4 TOP NINT VREF PS1 PS2 SEL SEL_B VSS
+xmr TOP PS1 VREF VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmrs TOP SEL_B VREF VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xms TOP SEL mid VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmn NINT PS2 mid VSS sg13_hv_nmos w=16u l=0.45u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+.ends cdc_cbase_topsw4
 
 .subckt cdc_cbase_trimsw TRIM PS1 PS2 BIT BIT_B VREF VSS
 xml TRIM PS1 mid VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -7,7 +7,7 @@ Xmp_boost_off IBN_BST BOOST VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.1
 
 * tail
 Xmp_tail TAIL IBN_OTA VDD VDD sg13_lv_pmos w=6u l=2u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u  $ 30 nA
-Xmp_tail_boost TAIL IBN_BST VDD VDD sg13_lv_pmos w=48u l=1u ng=24 as=10.12p ad=9.52p ps=64.52u pd=59.92u  $ 12 uA
+Xmp_tail_boost TAIL IBN_BST VDD VDD sg13_lv_pmos w=64u l=1u ng=32 as=12.76p ad=12.16p ps=80.76u pd=76.16u  $ 16 uA
 
 * input pair
 Xmp_inp FOLDL INP TAIL TAIL sg13_lv_pmos w=40u l=0.35u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u  $ weak inversion at 3.5 uA
@@ -18,8 +18,8 @@ Xmn_sinkl FOLDL VBN VSS VSS sg13_lv_nmos w=32u l=2u ng=16 as=6.68p ad=6.08p ps=4
 Xmn_sinkr FOLDR VBN VSS VSS sg13_lv_nmos w=32u l=2u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u
 
 * cascodes
-Xmn_casl DIOL VCN FOLDL VSS sg13_hv_nmos w=20u l=1u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u
-Xmn_casr OUT VCN FOLDR VSS sg13_hv_nmos w=20u l=1u ng=10 as=4.4p ad=3.8p ps=28.4u pd=23.8u
+Xmn_casl DIOL VCN FOLDL VSS sg13_hv_nmos w=40u l=2u ng=20 as=8.2p ad=7.6p ps=52.2u pd=47.6u
+Xmn_casr OUT VCN FOLDR VSS sg13_hv_nmos w=40u l=2u ng=20 as=8.2p ad=7.6p ps=52.2u pd=47.6u  $ wide and long for output resistance at 0.15 V
 Xmp_casl DIOL VCP LOADL VDD sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 Xmp_casr OUT VCP LOADR VDD sg13_lv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 
@@ -29,14 +29,23 @@ Xmp_loadr LOADR DIOL VDD VDD sg13_lv_pmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.
 
 * bias feeds
 Xmp_feedn VBN IBN_OTA VDD VDD sg13_lv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xmp_feedn_boost VBN IBN_BST VDD VDD sg13_lv_pmos w=4.4u l=1u as=1.5p ad=1.5p ps=9.48u pd=9.48u  $ sinks at 8.8 boost units, 1.4 above the input pair
+Xmp_feedn_boost VBN IBN_BST VDD VDD sg13_lv_pmos w=5.6u l=1u as=1.9p ad=1.9p ps=11.88u pd=11.88u  $ sinks at 11.2 boost units, 3.2 above the input pair
 Xmp_feedc VCN IBN_OTA VDD VDD sg13_lv_pmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-Xmp_feedc_boost VCN IBN_BST VDD VDD sg13_lv_pmos w=1u l=8u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * nmos bias
 Xmn_bsink VBN VBN VSS VSS sg13_lv_nmos w=4u l=2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-Xmn_vcn VCN VCN VCNM VSS sg13_hv_nmos w=6u l=1u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u
+Xmn_vcn VCN VCN VCNM VSS sg13_hv_nmos w=12u l=2u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
 Xmn_vcn_low VCNM VCNM VSS VSS sg13_lv_nmos w=0.3u l=3u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* boost cascode bias
+* In boost the folding nodes follow a replica sink at VBN held below its saturation current
+* (1 unit against 1.4 in Xmn_bsink, scaled to 0.8 of its width) plus the step of an hv diode at
+* about 3 times the cascodes' current density, so that they track the sinks' saturation
+* voltage over the corners instead of the lv threshold.
+Xmp_feedr VCN IBN_BST VDD VDD sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xmn_vcnb VCN VCN VCNR VSS sg13_hv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Xmn_repsw VCNR BOOST VCNS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u  $ opens the replica in normal bias
+Xmn_rep VCNS VBN VSS VSS sg13_lv_nmos w=3.2u l=2u ng=2 as=1.09p ad=0.61p ps=7.76u pd=3.96u
 
 * pmos cascode bias
 Xmn_vcp VCP VCNM VSS VSS sg13_lv_nmos w=0.3u l=3u as=0.102p ad=0.102p ps=1.28u pd=1.28u

@@ -53,7 +53,8 @@ vbias bias nint 0.2
 + v(xcore.xfollower.xmirror.casm)=2.823 v(nint)=0.3 v(inm)=0.3 v(amp)=0.5 v(loop)=0.5
 + v(xcore.xota.tail)=0.63 v(xcore.xota.vbn)=0.22 v(xcore.xota.vcn)=0.85 v(xcore.xota.vcnm)=0.255
 + v(xcore.xota.vcp)=0.65 v(xcore.xota.diol)=0.89 v(xcore.xota.foldl)=0.23 v(xcore.xota.foldr)=0.23
-+ v(ibn_ota)=0.93 v(ibn_bst)=0.8
++ v(ibn_ota)=0.93 v(ibn_bst)=0.8 v(xcore.xota.vcnr)=0.15 v(xcore.xota.vcns)=0.1
++ v(xota2.vcnr)=0.4 v(xota2.vcns)=0
 + v(inm2)=0.3 v(amp2)=0.52 v(loop2)=0.52 v(nint2)=0.3 v(xfollower2.x)=0.3 v(xfollower2.fg)=0.52
 + v(xfollower2.fd)=0.7 v(xfollower2.min)=3.0 v(ibn_cas2)=2.166 v(ibn_ota2)=0.93 v(ibn_bst2)=1.2
 
