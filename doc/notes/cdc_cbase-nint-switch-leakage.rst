@@ -54,9 +54,11 @@ doc/notes/cdc_ota-fast-corner-gain.rst:
 ======== ================ ================
 Corner   Before, s0 / s8  After, s0 / s8
 ======== ================ ================
+tt       57.2 / 58.8 mV   53.6 / 52.8 mV
 slow     53.6 / 55.1 mV   51.9 / 51.4 mV
 fast     58.4 / 70.8 mV   51.0 / 51.2 mV
 ======== ================ ================
 
-Of the 19.6 mV at fast and setting 8, the OTA's changed offset gives about 12 mV and the
-switches about 5 mV.
+With the new OTA and the old lv switches the same frames read 55.7 and 56.6 mV at fast, so the
+hv switches take 4.7 mV (setting 0) and 5.4 mV (setting 8) of pedestal there, about 6 codes, and
+the rest of the change at setting 8 is the OTA's offset, which multiplies Cs + Cb.

@@ -21,7 +21,10 @@ Setting CBTRIM Cb (pF)   Cb / nominal
 
 Both settings step by 0.468% of nominal a code, so the bank follows
 Cb = Cnominal (0.85 + 0.00468 c) plus a fixed 0.17 pF at setting 0 and 0.10 pF at setting 8, which
-is the pad-compensation plate less the switches' charge.
+is the pad-compensation plate less the switches' charge. The table was taken with lv switches on
+NINT. The thick-oxide switches that replaced them (doc/notes/cdc_cbase-nint-switch-leakage.rst)
+lower the discharge bench's frame at the fast corner by 4.7 mV at setting 0 and 5.4 mV at
+setting 8, as if Cb were about 0.05 pF larger, and the table was not taken again.
 
 The pad-compensation plate was cut from 0.26 pF to 0.19 pF (11.2 um square), since the pedestal
 was 7 codes at setting 0 and 15 at setting 8 against the 16 that the code range needs. At a fixed

@@ -29,7 +29,10 @@ fast     -0.67%       -2.32%
 ======== ============ ============
 
 At fast the larger boost leaves the folding nodes near 0.13 V, where the sinks start to leave
-saturation, so the gain error there grew.
+saturation, so the gain error there grew. The figures above were taken before the bench loaded
+CS with the pad's capacitance, after which the same OTA read -1.13% at slow. The boost cascode
+bias, the cascodes and the tail were changed again for both corners
+(doc/notes/cdc_ota-fast-corner-gain.rst).
 
 A cascode gate made from an hv diode at 20 times the cascodes' current density on a copy of the
 sinks (gate at VBN, sized for 1.2 times its current), with 4 um sinks and cascodes, met 1% at

@@ -43,10 +43,11 @@ doc/notes/cdc_cbase-nint-switch-leakage.rst:
 ======== ================ ================
 Corner   Before           After
 ======== ================ ================
-tt       not rerun        -0.38%, -0.11%
+tt       -0.52%, -0.14%   -0.38%, -0.11%
 slow     -1.13%, -0.21%   -0.37%, -0.13%
 fast     -2.15%, -0.44%   -0.83%, -0.21%
 ======== ================ ================
 
-The boost now draws 25.6 uA from VDD at tt (OTA and the bias's boost branch), against 19.9 uA
-before, in the four PHI2 phases of a frame.
+In boost the OTA and the bias's boost branch draw 25.6 uA from VDD at tt in a DC operating point,
+against 19.9 uA with the 12-unit tail and 11.2 uA with the earlier 7-unit tail. Over the four
+PHI2 phases (15.2 us) of a 4.416 ms frame that is 106 nW, against 82 nW and 46 nW.
