@@ -10,7 +10,7 @@ Xmp_tail TAIL IBN_OTA VDD VDD sg13_lv_pmos w=6u l=2u ng=3 as=1.44p ad=1.44p ps=9
 Xmp_tail_boost TAIL IBN_BST VDD VDD sg13_lv_pmos w=64u l=1u ng=32 as=12.76p ad=12.16p ps=80.76u pd=76.16u  $ 16 uA
 
 * input pair
-Xmp_inp FOLDL INP TAIL TAIL sg13_lv_pmos w=40u l=0.35u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u  $ weak inversion at 3.5 uA
+Xmp_inp FOLDL INP TAIL TAIL sg13_lv_pmos w=40u l=0.35u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u  $ near weak inversion at 8 uA
 Xmp_inm FOLDR INM TAIL TAIL sg13_lv_pmos w=40u l=0.35u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 
 * folding sinks

@@ -9,7 +9,11 @@ breakdown) cannot follow a step of a few hundred millivolts in under a nanosecon
 same ramp over 5 ns or more runs through.
 
 The switches at CS in cdc_cbase now take their gates from weak inverters (0.15/6 um), which give
-edges of about 7 ns. The change also lowers the switching charge on the sensor line. At a relative
+edges of about 7 ns. The change also lowers the switching charge on the sensor line. In the
+sensor's T the switch on CS (xmcs1) has since been moved to PS2 itself, so that it closes and
+opens while the thick-oxide switch on NINT (xmcs2, on the weak inverter) is open. CS then moves
+with the slow edge of xmcs2 and sees only the charge sharing with the T's middle node on the
+fast one. This order was not run with the pad model. At a relative
 tolerance of 1e-4 the run still stopped at the same point, so the whole-converter benches run at
 1e-3, where it passes.
 
