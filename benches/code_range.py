@@ -52,16 +52,22 @@ def code_at(cs_pf, line, bank_pf, cbtrim, share, packet, vdd, vref):
     return count(slope * (cs_pf - cs_zero), share, packet, vdd, vref)
 
 
-def pick_cbtrim(high_line, high_bank_pf, share, packet, vdd, vref):
-    """The base trim code that places the top of the range nearest its target code."""
-    return min(range(2 ** bench.CBTRIM_BITS),
-               key=lambda code: abs(code_at(HIGH_END_PF, high_line, high_bank_pf, code, share,
-                                            packet, vdd, vref) - HIGH_TARGET_CODE))
+def ends(low_line, low_bank_pf, high_line, high_bank_pf, cbtrim, share, packet, vdd, vref):
+    """(codes left below the low end, codes left above the high end) at a base trim code."""
+    low = code_at(LOW_END_PF, low_line, low_bank_pf, cbtrim, share, packet, vdd, vref)
+    high = code_at(HIGH_END_PF, high_line, high_bank_pf, cbtrim, share, packet, vdd, vref)
+    return low, LAST_CODE - high
 
 
 def range_margin(low_line, low_bank_pf, high_line, high_bank_pf, share, packet, vdd, vref):
-    """(base trim code, codes left below the low end, codes left above the high end)."""
-    cbtrim = pick_cbtrim(high_line, high_bank_pf, share, packet, vdd, vref)
-    low = code_at(LOW_END_PF, low_line, low_bank_pf, cbtrim, share, packet, vdd, vref)
-    high = code_at(HIGH_END_PF, high_line, high_bank_pf, cbtrim, share, packet, vdd, vref)
-    return cbtrim, low, LAST_CODE - high
+    """(base trim code, codes left below the low end, codes left above the high end), with the
+    code that leaves the most room at the tighter end, and of equals the one that places the
+    top of the range nearest its target code."""
+    def rank(code):
+        low, high = ends(low_line, low_bank_pf, high_line, high_bank_pf, code, share, packet,
+                         vdd, vref)
+        return -min(low, high), abs(LAST_CODE - high - HIGH_TARGET_CODE)
+
+    cbtrim = min(range(2 ** bench.CBTRIM_BITS), key=rank)
+    return (cbtrim, *ends(low_line, low_bank_pf, high_line, high_bank_pf, cbtrim, share, packet,
+                          vdd, vref))

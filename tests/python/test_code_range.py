@@ -65,3 +65,14 @@ def test_range_margin_top_too_low_trims_down():
     assert cbtrim in (29, 30)
     assert 543 - high == pytest.approx(520, abs=8.2)
     assert low > 16
+
+
+def test_range_margin_gives_room_to_the_tighter_end():
+    # the top alone would want code 33 (519.8), but that pushes 5.0 pF at setting 0 below code 0
+    high_line = (SLOPE, 27.0 - 24 / 128)
+    low_line = (SLOPE, 5.0 - 2 / 128)
+    cbtrim, low, high = code_range.range_margin(low_line, 5.0, high_line, 27.0, 1.0, PACKET,
+                                                1.2, 0.3)
+    assert cbtrim == 32
+    assert low == pytest.approx(2.0)
+    assert high == pytest.approx(7.0)
