@@ -12,3 +12,15 @@ kickback, about 0.03 fC a decision, comes from the comparator bench. The convers
 strobe it, so a run that stops is run again from the start with a smaller largest step, up to
 four attempts, and each conversion prints how many it took. The cause inside the comparator is
 not found yet.
+
+The comparator bench later showed why the decisions depend on the step: only reltol 1e-4 with
+breakpoints every 2 ns through the first 400 ns of each strobe gives the same decision at every
+step (doc/notes/bench-comparator-timestep.rst). A whole conversion at tt took 9.5 CPU-minutes
+at reltol 1e-3 and 18 at reltol 1e-4 without the comb (setting 0, Cbase + 1 pF, code 137 and
+138, stop margins +0.29 mV and +0.80 mV), so the whole-converter decks keep reltol 1e-3 and no
+comb, and their decisions are good to about 2 mV, as the printed stop margins show.
+
+The stops in whole conversions at fast fall on PHI1 edges (276.002 us, 696.2 us, 812.001 us,
+992.2 us in one run, each with a step of about 1e-18 s and "cause unrecorded"). A stop repeats
+exactly when the same deck is run again with the same largest step, and `.options minbreak=1p`
+did not move it; a smaller largest step passes it. The retries stay.

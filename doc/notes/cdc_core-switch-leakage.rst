@@ -61,16 +61,16 @@ node through the switch.
      - 1.0 V, gate 0.3 V below
      - 9.6 pA, into X
      - below 0.01 pA (hv 2/0.45)
-   * - xmn of each cdc_cbase_topsw, five (cdc_cbase, reported only)
+   * - xmn of each cdc_cbase_topsw, five (cdc_cbase)
      - NINT, unit top at VREF
      - 1.0 V, gate 0.3 V below
      - 38 pA each, 191 pA in all
-     - unchanged
-   * - xmcs2 (cdc_cbase, reported only)
+     - 0.27 pA with xmcs2 (hv, doc/notes/cdc_cbase-nint-switch-leakage.rst)
+   * - xmcs2 (cdc_cbase)
      - NINT, sensor T middle at VREF
      - 1.0 V, gate 0.3 V below
      - 19 pA
-     - unchanged
+     - see the row above
    * - xin1 gate (cdc_comparator, reported only)
      - NINT, thick-oxide gate
      - none
@@ -80,22 +80,15 @@ node through the switch.
      - NINT, VDDH
      - about 2.3 V
      - -1145 pA (into NINT)
-     - -58 pA (into NINT)
+     - -5.4 pA (into NINT, doc/notes/cdc_mirror-idle-leakage.rst)
 
 The follower now supplies 10.4 pA to X at the fast corner, against 2.27 nA before. Most of what
 is left is the gate current of the OTA's input pair.
 
-The mirror's idle output is the leakage of its output units at zero gate voltage. With X no longer
-leaking, the follower draws about 11 pA from MIN, far below the 64 input fingers' own current at
-zero gate voltage, so MIN rises to VDDH and the 32 output fingers and the 7 parked trim fingers at
-TRIM 8 each leak about 1.7 pA (hv PMOS 1.2 um by 1.2 um at zero gate voltage, fast corner). Junction
-leakage of the output drains is negligible in the kit's model. Cutting it needs the output
-disconnected from NINT outside packets (doc/notes/cdc_mirror-idle-leakage.rst).
-
-With cdc_cbase's switches on NINT left as they are, NINT loses about 140 pA net at the fast
-corner. In a scratch copy with those six switches as hv NMOS of the same width and 0.45 um long,
-they leaked 0.15 pA together and NINT gained the mirror's 58 pA net.
-In that scratch copy the discharge bench at the fast corner gave idle_drift_pct 4.8,
-packet_error_pct 2.7 and full_scale_trim8 488.1 (481.5 at typical). With the cdc_cbase switches as
-they are, the same bench gave idle_drift_pct 13.8, packet_error_pct -14.5 and full_scale_trim8
-586.3, because NINT's loss shortens every packet step.
+The mirror's idle output was the leakage of its output units at zero gate voltage, 58 pA at
+this corner once X stopped leaking, and the bank's five top switches and the sensor's T switch
+on NINT lost 210 pA to the bulk. The mirror's longer units and the park of MIN at VDDH, and
+thick-oxide switches in the bank, brought both to a few picoamperes (notes of cdc_mirror and
+cdc_cbase). The discharge bench at the fast corner then gave idle_drift_pct 0.43 and
+packet_error_pct 2.1 (`signoff sim signoff/cdc.toml discharge --corner fast --samples 0`,
+schematic).
