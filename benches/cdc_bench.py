@@ -124,14 +124,14 @@ def spiceinit_text():
     return "\n".join(lines) + "\n"
 
 
-RETRY_STEPS = ("1u", "0.7u", "0.45u", "0.3u", "0.2u")
+RETRY_STEPS = ("1u", "0.7u", "0.45u", "0.3u")
 
 
 def run_deck(deck_text, folder, name):
     """Runs one deck in its own folder and returns the printed figures; an ngspice failure or a
     missing result raises. A run that stops on "timestep too small" is run again with a smaller
-    largest step, at most four times: whole conversions stop ngspice on some step sequences and
-    not on others (doc/notes/bench-comparator-stall.rst)."""
+    largest step, at most three times: the comparator's decisions stop ngspice on some step sequences
+    and not on others (doc/notes/bench-comparator-stall.rst)."""
     folder = Path(folder) / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit_text())

@@ -10,7 +10,7 @@ trapezoidal integration alike, and ran through in 22 s once the comparator was l
 The discharge bench now keeps the comparator as NINT's load but does not strobe it; its net
 kickback, about 0.03 fC a decision, comes from the comparator bench. The conversion benches must
 strobe it, so a run that stops is run again from the start with a smaller largest step, up to
-five attempts, and each conversion prints how many it took. The cause inside the comparator is
+four attempts, and each conversion prints how many it took. The cause inside the comparator is
 not found yet.
 
 The comparator bench later showed why the decisions depend on the step: only reltol 1e-4 with
