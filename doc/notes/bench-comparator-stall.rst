@@ -20,7 +20,14 @@ at reltol 1e-3 and 18 at reltol 1e-4 without the comb (setting 0, Cbase + 1 pF, 
 138, stop margins +0.29 mV and +0.80 mV), so the whole-converter decks keep reltol 1e-3 and no
 comb, and their decisions are good to about 2 mV, as the printed stop margins show.
 
-The stops in whole conversions at fast fall on PHI1 edges (276.002 us, 696.2 us, 812.001 us,
-992.2 us in one run, each with a step of about 1e-18 s and "cause unrecorded"). A stop repeats
-exactly when the same deck is run again with the same largest step, and `.options minbreak=1p`
-did not move it; a smaller largest step passes it. The retries stay.
+The stops in whole conversions at fast fall on clock edges (276.002 us, 696.2 us, 812.001 us,
+992.2 us in one run, each with a step of about 1e-18 s and "cause unrecorded"). The step is the
+least step of the run cut by eight, so ngspice fails to converge at the first point after a
+breakpoint. A stop repeats exactly when the same deck is run again. In the conversion at
+Cbase + 1.5 pF at fast on the present circuit it came at 620.001 us with every largest step
+that the bench tries (1, 0.7, 0.45 and 0.3 us), so that bench gives no figure at fast. Run again
+up to 640 us (scratch copies of that deck, one run each): `.options minbreak=1p`, `itl4=60` and
+`gmin=1e-11` stopped at the same instant, reltol 1e-4 stopped at 328.2 us and trapezoidal
+integration at 596.001 us, while the sensor made 0.1 fF larger (0.013 codes) ran through. A
+retry that moves the sensor by a fraction of a femtofarad is the next thing to try; the cause is
+not found.

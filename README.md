@@ -2,7 +2,7 @@
 
 cusp-slope is a 9-bit dual-slope capacitance-to-digital converter hard macro in IHP SG13G2 for an
 implantable pressure monitor. It reads a grounded MEMS sensor of 5 to 31 pF in nine overlapping
-4 pF ranges (Cbase = 5 + 2.75 s pF, s = 0 to 8) at 128 codes/pF and about 233 conversions/s, from
+4 pF ranges (Cbase = 5 + 2.75 s pF, s = 0 to 8) at 128 codes/pF and 226 conversions/s, from
 a 1.2 V core supply and a 3.3 V mirror supply, within a budget of 0.6 uW.
 
 Four samples subtract the base capacitance from the sensor in the charge domain on a 12 pF
@@ -12,11 +12,16 @@ the gain:
 
     code = 4 (Cs - Cb) / (k Cref) + N0,   k Cref = 31.25 fF
 
-The macro is hand-written SPICE on the kit's devices, with its controller in synthesisable
-SystemVerilog that runs inside every transistor deck through ngspice's d_cosim.
+A frame is 552 cycles of the 125 kHz clocks: two of reset, four samples, two of settling and a
+count of up to 544 packets, after which packets go on with NINT parked at VREF. The code is the
+number of packets before the comparator finds NINT at plate A. TRIM[3:0] sets the mirror ratio
+(k = (24 + TRIM) / 64) and CBTRIM[5:0] scales every unit of the base bank by 0.85 + 0.00468 c,
+so that the production trim can place the range at every corner. The macro is hand-written SPICE
+on the kit's devices, with its controller in synthesisable SystemVerilog that runs inside every
+transistor deck through ngspice's d_cosim.
 
 ```
- PHI1 PHI2 (125 kHz)            RST_N CBASE[3:0]            TRIM[3:0] CBTRIM[3:0]
+ PHI1 PHI2 (125 kHz)            RST_N CBASE[3:0]            TRIM[3:0] CBTRIM[5:0]
      |                               |                           |         |
  [cdc_drivers] <-- enables -- [cdc_ctrl (SystemVerilog)] <-- COMP          |
      | switch phases                 | CODE[9:0] OVR DONE CLAMP            |
@@ -32,38 +37,51 @@ SystemVerilog that runs inside every transistor deck through ngspice's d_cosim.
 
 ## Results
 
-Every figure below comes from the transistor schematics in ngspice (no layout exists yet), made
-by `signoff run signoff/cdc.toml` in CI on this machine or, for the conversions, by
-`signoff sim signoff/cdc.toml conversion --corner C`, with the bench named in the row. The model, logic and flow rows are not built yet. Corners: tt (1.2 V, 3.3 V, 27 C), slow (ss,
-1.08 V, 3.0 V, 0 C, MIM +10%), fast (ff, 1.32 V, 3.6 V, 70 C, MIM -10%).
+Every figure below comes from the transistor schematics in ngspice, on the commit that carries
+this table, with `signoff sim signoff/cdc.toml BENCH --corner C` (no layout exists yet, so none
+is extracted). The model, logic and flow rows are not built yet. Corners: tt (1.2 V, 3.3 V,
+27 C), slow (ss, 1.08 V, 3.0 V, 0 C, MIM and resistors wcs), fast (ff, 1.32 V, 3.6 V, 70 C,
+MIM and resistors bcs). Mismatch rows use 40 fixed-seed samples a corner.
 
 | Row (bench) | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| convert_typ, code at Cbase + 1 pF (conversion) | 96 to 160 | 121 (setting 0), 125 (setting 8) | 108 (setting 8) | not judged |
-| code_step, + 0.5 to + 1.5 pF (conversion) | 96 to 160 | 114 (setting 0), 110 (setting 8) | 96 (setting 8) | **61** (setting 8) |
-| monotonic, least step (conversion) | at least 1 | 57 (setting 0), 54 (setting 8) | 47 | 30 |
-| full_scale after the mirror trim, 40 samples (discharge) | 496.64 to 527.36 | 503 to 522 | **434 to 522**, 22 outside | **280 to 464**, all outside |
-| pm_integrating (ota_pm) | at least 55 deg | 90.2 | 90.0 | 92.1 |
-| pm_discharge, worst of 10/20/40 nA at X (ota_pm) | at least 55 deg | 68.3 | 72.0 | 82.1 |
-| startup, worse ramp order (startup) | at most 100 us | 2.85 | 8.45 | 2.13 |
-| power, both supplies and the controller (power) | at most 0.6 uW | 0.351 (analog 0.226, of which 0.029 from 3.3 V, controller 0.125) | not judged | not judged |
-| supply_shift, stretch (supply) | at most 3 codes | 0 at full scale (0 at 1 pF) | not judged | not judged |
-| below_range, code with Cs 3 pF under Cbase (conversion) | at most 0 | 0 | 0 | 0 |
-| nint_below_range, NINT peak in that case (conversion) | at most 1.45 V | 1.42 | 1.26 | **1.55** |
-| comparator offset / decisions / energy / kickback (comparator) | 2 mV / 0 / 100 fJ / 0.5 fC | -0.15 / 0 / 86 / -0.03 | -0.03 / 0 / 60 / -0.02 | **bench prints nothing** |
+| convert_typ, code at Cbase + 1 pF (conversion) | 96 to 160 | 135 (settings 0 and 8) | 118 (row at tt only) | 80 at + 0.5 pF, 143 at + 1.0 pF (row at tt only) |
+| code_step, + 0.5 to + 1.5 pF (conversion) | 96 to 160 | 125 (setting 0), 119 (setting 8) | 108 | **not measured**: the + 1.5 pF conversion stops on a time step |
+| monotonic, least step (conversion) | at least 1 | 58 | 54 | **not measured** (63 from + 0.5 to + 1.0 pF) |
+| full_scale after the mirror trim, settings 0 and 8 (discharge, 40 samples) | 496.64 to 527.36 | 503.3 to 521.9 | 497.8 to 526.7 | 500.8 to 523.6 |
+| pm_integrating (ota_pm) | at least 55 deg | 90.0 | 89.9 | 94.6 |
+| pm_discharge, worst of 10/20/40 nA at X (ota_pm) | at least 55 deg | 66.8 | 70.9 | 77.5 |
+| startup, worse ramp order (startup) | at most 100 us | 2.85 | 8.45 | 2.15 |
+| power, both supplies and the controller (power) | at most 0.6 uW | 0.401 (analog 0.275, of which 0.027 from 3.3 V, controller 0.126) | not judged | not judged |
+| supply_shift, stretch (supply) | at most 3 codes | SUPPLY | not judged | not judged |
+| below_range, code with Cs 3 pF under Cbase (conversion) | at most 0 | 0 | 0 | **not measured** |
+| nint_below_range, NINT peak in that case (conversion) | at most 1.45 V | 1.42 | 1.29 | **not measured** (1.55 in the last run that reached it) |
+| comparator offset / decisions / energy / kickback (comparator) | 2 mV / 0 / 100 fJ / 0.5 fC | -0.003 / 0 / 66 / -0.02 | -0.03 / 0 / 48 / -0.01 | 0.03 / 0 / 95 / -0.02 |
+| idle_drift, NINT's drift a cycle without packets (discharge) | at most 2% of a packet | 0 | 0 | 0.43 |
+| packet_error, packet against k Cref V_X / C_NINT (discharge) | within 3% | 1.41 | 1.42 | 2.08 |
+| sampling_error, frame rise against 4 VREF / Cint, settings 8 and 0 (discharge) | within 1% | -0.38, -0.11 | -0.37, -0.13 | -0.83, -0.21 |
+| range_margin, codes left at 5.0 and 31.0 pF after the trims (discharge, 40 samples) | at least 0 | 9.3 to 14.2 | 11.2 to 16 | 3.3 to 8.5 |
 | inl, overlap, resolution, agreement (model) | | not built | | |
 | logic_bench, logic_reset (logic), flow_setup, flow_hold, flow_violations (flow) | | not built | | |
 
-Figures in bold miss their limit and stand in `signoff/pending` with their cause. The boost gm of
-the OTA's input pair is 104.6 uS at tt and 77.6 uS at slow against 68 uS needed (ota_pm). The
-sensor in every bench is a bench capacitor with 1 kOhm in series, and CS also carries the kit
-pad's capacitance, 0.263 pF from an AC run of sg13g2_IOPadAnalog, as a bench capacitor, because
-the pad's diodes stop ngspice in long transients (doc/notes/cdc_cbase-pad-stall.rst).
+Figures in bold miss their limit or were not measured, and stand in `signoff/pending` with
+their cause. At fast the conversion at Cbase + 1.5 pF stops ngspice on a time step of about
+1e-18 s at 620.001 us, a clock edge, with every largest step that the bench tries, so the
+conversion bench gives no figure there (doc/notes/bench-comparator-stall.rst). The sensor in
+every bench is a bench capacitor with 1 kOhm in series, and CS also carries the kit pad's
+capacitance, 0.263 pF from an AC run of sg13g2_IOPadAnalog, as a bench capacitor, because the
+pad's diodes stop ngspice in long transients (doc/notes/cdc_cbase-pad-stall.rst).
 
-The conversion bench also prints NINT against plate A at the strobe that stopped the count and
-at the one before. At tt these read -0.4 to -0.5 mV and -1.3 mV at setting 0, and +1.8 and
-+0.9 mV at setting 8, so the comparator in the macro decides within about 2 mV (2.5 codes) of
-the crossing, against the 0.15 mV offset of its own bench; the model will have to carry this.
+The discharge bench also prints the terms of the gain. X ends each PD2 17.6 mV above VREF at tt,
+18.1 mV at slow and 32.1 mV at fast (x_end_mv), so every packet is that much larger than
+k Cref VREF, a gain term that the mirror trim absorbs at a corner and that moves with
+temperature. The trims it picks at nominal are TRIM 6, 3 and 7 and CBTRIM 32, 13 and 56 at tt,
+slow and fast. The conversion bench prints NINT against plate A at the strobe that stopped the
+count: -1.3 to -2.7 mV at tt and about -7 mV at slow, so in the macro the comparator stops the
+count one to eight packets early, the same in every conversion of a corner. The whole-converter
+decks run at reltol 1e-3, at which the comparator's decisions depend on the time step
+(doc/notes/bench-comparator-timestep.rst); this offset is part of the pedestal that the model
+will have to carry.
 
 ## Tools
 
@@ -80,36 +98,39 @@ the IHP SG13G2 kit under `$PDK_ROOT`.
 
 On a fresh machine with the tools above:
 
-    make demo    # one conversion at typical (setting 0, Cbase + 1 pF), prints the code
-    make test    # what CI runs: controller test, measurement tests, signoff run
+    make demo       # one conversion at typical (setting 0, Cbase + 1 pF), says its code
+    make test       # what CI runs: controller test, measurement tests, signoff run
+    make crossings  # each block's shortest bench at the crossed corners, outside CI
 
-`.ci/run` installs the Python packages, checks the tools and runs `make test`.
+`.ci/run` installs the Python packages, checks the tools and runs `make test`. `make demo`
+takes about 10 minutes and ends with a sentence such as "A sensor of 5.999 pF at setting 0
+(Cbase 4.999 pF) converted to code 137 at tt."
 
 ## CPU time
 
-Measured on this machine (8 cores) with `signoff sim` at one corner, schematic. A whole-converter
-cycle of 8 us costs about 4 s of CPU at tt, because every MOS is a PSP model through OSDI and the
-controller's events and the clock edges each force short time steps.
+Measured on this machine (8 cores, shared by the runs named) with `signoff sim` at one corner,
+schematic. A whole-converter cycle of 8 us costs about 4 s of CPU at tt, because every MOS is a
+PSP model through OSDI and the controller's events and the clock edges each force short time
+steps.
 
 | Bench | CPU | Wall |
 |---|---|---|
-| conversion, tt (two settings, seven conversions, one retry) | 59 min | 17 min |
-| conversion, slow (setting 8, four conversions, retries included) | 35 min | 16 min |
-| conversion, fast (setting 8, four conversions) | 23 min | 12 min |
-| discharge, 40 samples at slow | 44 min | 7 min on 6 cores |
-| power, tt (one short conversion, see below) | 4.4 min | 4.4 min |
-| supply, tt (two conversions) | 21 min | 11 min |
+| conversion, tt (two settings, seven conversions, one run in three attempts) | 70 min | 36 min |
+| conversion, slow (setting 8, four conversions) | 30 min | 32 min |
+| conversion, fast (setting 8; one run in three attempts, one stopped in four) | 49 min | 48 min |
+| discharge, 40 samples and the nominal run, each corner | 81 to 90 min | 16 to 21 min |
+| power, tt (one short conversion, see below) | 6 min | 14 min |
+| supply, tt (two conversions) | about 20 min | |
 | ota_pm, startup, comparator (each, one corner) | under 1 min | |
 
-The power row is the energy of a frame that stops at code 507, summed from the energy of each
-kind of cycle (fixed, counting, parked) measured in one short conversion, because a whole-frame
-transient took over an hour and stopped twice on comparator decisions. The controller's part
-comes from OpenSTA on the Yosys-mapped netlist with a frame's activity from Icarus.
+A discharge sample runs frames at settings 0 and 8 (two sensors each), a packet run and one or
+two checks of the trim, about 2 CPU-minutes; the nominal run adds the idle run. The power row is
+the energy of a frame that stops at code 515, summed from the energy of each kind of cycle
+(fixed, counting, parked) measured in one short conversion, because a whole-frame transient took
+over an hour and stopped twice on comparator decisions. The controller's part comes from
+OpenSTA on the Yosys-mapped netlist with a frame's activity from Icarus.
 
-A first run of the whole CI stopped after 47 minutes (262 CPU-minutes) when the conversions at tt
-and slow passed the bench's 30-minute limit, while the cores were shared by all corners and 120
-discharge samples; every other row had its figure by then. The limit is now 150 minutes, and
-the whole .ci/run then passed on a fresh clone in 47 minutes (281 CPU-minutes), with SIGNOFF OPEN.
+The benches above add up to about 450 CPU-minutes, so CI needs about an hour on 8 cores.
 
 ## Layout of the project
 
@@ -119,5 +140,6 @@ the whole .ci/run then passed on a fresh clone in 47 minutes (281 CPU-minutes), 
 | `rtl/` | the controller `cdc_ctrl` and its clock gate |
 | `benches/` | ngspice decks and the command benches in Python, with `cdc_macro.spice` (analog blocks, controller and bridges) |
 | `signoff/` | `cdc.toml`, the locked `cdc.limits.toml` and the open items `pending` |
+| `crossings/` | the configuration of the crossed corners and the script that runs them (never run by CI) |
 | `tests/` | the controller's Icarus test and the tests of the measurement scripts |
-| `doc/` | the review table `design_review.rst` and one note a design failure under `notes/` |
+| `doc/` | the review table `design_review.rst`, the crossed corners `crossings.rst` and one note a design failure under `notes/` |
