@@ -176,9 +176,12 @@ again by a reviewer who had only the specification and the plan.
    * - R14
      - A packet run stopped on a time step at the cycle where plate A is tied to VDD.
      - minor
-     - Not recurred at tt after the switch changes; a run that stops is run again with a
-       smaller largest step, and every bench prints its most attempts.
-     - ``discharge`` most_attempts, ``conversion`` attempts a conversion.
+     - Not removed. The stops fall on clock edges, where ngspice fails to converge at the first
+       point after a breakpoint; a run that stops is run again with a smaller largest step, and
+       every bench prints its attempts. At fast the conversion at Cbase + 1.5 pF stops at the
+       same instant with every step tried (doc/notes/bench-comparator-stall.rst).
+     - ``discharge`` most_attempts, ``conversion`` attempts a conversion; ``signoff/pending``
+       (key conversion_stall and the fast conversion rows).
    * - R15
      - TRIM steps, the pad compensation and the comparator offset left no room for both 5.0 pF
        at setting 0 and 31.0 pF at setting 8 inside the code range.

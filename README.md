@@ -53,7 +53,7 @@ MIM and resistors bcs). Mismatch rows use 40 fixed-seed samples a corner.
 | pm_discharge, worst of 10/20/40 nA at X (ota_pm) | at least 55 deg | 66.8 | 70.9 | 77.5 |
 | startup, worse ramp order (startup) | at most 100 us | 2.85 | 8.45 | 2.15 |
 | power, both supplies and the controller (power) | at most 0.6 uW | 0.401 (analog 0.275, of which 0.027 from 3.3 V, controller 0.126) | not judged | not judged |
-| supply_shift, stretch (supply) | at most 3 codes | SUPPLY | not judged | not judged |
+| supply_shift, stretch (supply) | at most 3 codes | 0 at full scale (135 at 3.0 V and at 3.6 V, Cbase + 1 pF) | not judged | not judged |
 | below_range, code with Cs 3 pF under Cbase (conversion) | at most 0 | 0 | 0 | **not measured** |
 | nint_below_range, NINT peak in that case (conversion) | at most 1.45 V | 1.42 | 1.29 | **not measured** (1.55 in the last run that reached it) |
 | comparator offset / decisions / energy / kickback (comparator) | 2 mV / 0 / 100 fJ / 0.5 fC | -0.003 / 0 / 66 / -0.02 | -0.03 / 0 / 48 / -0.01 | 0.03 / 0 / 95 / -0.02 |
@@ -120,7 +120,7 @@ steps.
 | conversion, fast (setting 8; one run in three attempts, one stopped in four) | 49 min | 48 min |
 | discharge, 40 samples and the nominal run, each corner | 81 to 90 min | 16 to 21 min |
 | power, tt (one short conversion, see below) | 6 min | 14 min |
-| supply, tt (two conversions) | about 20 min | |
+| supply, tt (two conversions) | 20 min | 21 min |
 | ota_pm, startup, comparator (each, one corner) | under 1 min | |
 
 A discharge sample runs frames at settings 0 and 8 (two sensors each), a packet run and one or
