@@ -155,9 +155,11 @@ again by a reviewer who had only the specification and the plan.
      - At fast the off lv switches on X and Cref leak nanoamperes, the mirror copies that into
        NINT, and the packet step reads double (code_step 61).
      - serious
-     - Both Cref switches, the follower-gate clamp and NINT's own switches in cdc_integrator are
-       thick-oxide, which leave X with about 10 pA. The bank's switches on NINT and the
-       mirror's idle output are listed with their figures in ``signoff/pending``.
+     - Both Cref switches, the follower-gate clamp, NINT's own switches in cdc_integrator and
+       the bank's switches on NINT are thick-oxide, which leave X with about 10 pA and the bank
+       with 0.3 pA at fast. The mirror has longer units and MIN is parked at VDDH while the
+       follower is off, which bring its idle output into NINT from 58 pA to about 5 pA at
+       fast. The architecture's T switch at X was not needed.
      - Rows ``idle_drift`` and ``packet_error`` (``discharge``) at tt, slow and fast;
        doc/notes/cdc_core-switch-leakage.rst.
    * - R12
