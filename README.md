@@ -78,7 +78,8 @@ k Cref VREF, a gain term that the mirror trim absorbs at a corner and that moves
 temperature. The trims it picks at nominal are TRIM 6, 3 and 7 and CBTRIM 32, 13 and 56 at tt,
 slow and fast. The conversion bench prints NINT against plate A at the strobe that stopped the
 count: -1.3 to -2.7 mV at tt and about -7 mV at slow, so in the macro the comparator stops the
-count one to eight packets early, the same in every conversion of a corner. The whole-converter
+count about two packets early at tt and eight at slow, while at fast it stopped 0.4 and 1.0 mV
+after the crossing. The whole-converter
 decks run at reltol 1e-3, at which the comparator's decisions depend on the time step
 (doc/notes/bench-comparator-timestep.rst); this offset is part of the pedestal that the model
 will have to carry.
