@@ -131,7 +131,10 @@ the energy of a frame that stops at code 515, summed from the energy of each kin
 over an hour and stopped twice on comparator decisions. The controller's part comes from
 OpenSTA on the Yosys-mapped netlist with a frame's activity from Icarus.
 
-The benches above add up to about 450 CPU-minutes, so CI needs about an hour on 8 cores.
+The whole `.ci/run`, on a fresh clone with an empty HOME, took 64 minutes of wall time and
+458 CPU-minutes on 8 cores and ended with SIGNOFF OPEN (exit 0), every failing item on the list
+of open items. That is over the 30 minutes that CI aims at; the discharge bench's 120 samples
+are about 260 CPU-minutes of it.
 
 ## Layout of the project
 
