@@ -55,7 +55,7 @@ MIM and resistors bcs). Mismatch rows use 40 fixed-seed samples a corner.
 | power, both supplies and the controller (power) | at most 0.6 uW | 0.401 (analog 0.275, of which 0.027 from 3.3 V, controller 0.126) | not judged | not judged |
 | supply_shift, stretch (supply) | at most 3 codes | 0 at full scale (135 at 3.0 V and at 3.6 V, Cbase + 1 pF) | not judged | not judged |
 | below_range, code with Cs 3 pF under Cbase (conversion) | at most 0 | 0 | 0 | **not measured** |
-| nint_below_range, NINT peak in that case (conversion) | at most 1.45 V | 1.42 | 1.29 | **not measured** (1.55 in the last run that reached it) |
+| nint_below_range, NINT peak in that case (conversion) | at most 1.45 V | 1.42 | 1.29 | **not measured** (1.55 in the last run that reached it, on the circuit before this build's switch and boost changes) |
 | comparator offset / decisions / energy / kickback (comparator) | 2 mV / 0 / 100 fJ / 0.5 fC | -0.003 / 0 / 66 / -0.02 | -0.03 / 0 / 48 / -0.01 | 0.03 / 0 / 95 / -0.02 |
 | idle_drift, NINT's drift a cycle without packets (discharge) | at most 2% of a packet | 0 | 0 | 0.43 |
 | packet_error, packet against k Cref V_X / C_NINT (discharge) | within 3% | 1.41 | 1.42 | 2.08 |
