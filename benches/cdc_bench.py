@@ -5,6 +5,8 @@ import os
 import re
 import subprocess
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -187,6 +189,47 @@ def attempt_text(deck_text, first_step, attempt):
     return text
 
 
+# the ngspice runs of this process, so that a bench that has failed ends the others at once
+# instead of waiting for them (a failed model bench would otherwise finish its transistor
+# conversion first)
+_RUNNING = set()
+_RUNNING_LOCK = threading.Lock()
+_STOPPING = threading.Event()
+
+
+def run_ngspice(deck_name, folder, out):
+    """One ngspice batch run in folder; returns its exit status. No run starts once the bench
+    is stopping."""
+    with _RUNNING_LOCK:
+        if _STOPPING.is_set():
+            raise BenchError("not started: another run of this bench failed")
+        process = subprocess.Popen(["ngspice", "-b", deck_name], cwd=folder, stdout=out,
+                                   stderr=subprocess.STDOUT)
+        _RUNNING.add(process)
+    try:
+        return process.wait()
+    finally:
+        with _RUNNING_LOCK:
+            _RUNNING.discard(process)
+
+
+def stop_runs():
+    """Ends every ngspice run of this process and starts no more."""
+    with _RUNNING_LOCK:
+        _STOPPING.set()
+        for process in _RUNNING:
+            process.terminate()
+
+
+class Pool(ThreadPoolExecutor):
+    """A thread pool whose ngspice runs all end when the code inside its with-block raises."""
+
+    def __exit__(self, kind, value, trace):
+        if kind is not None:
+            stop_runs()
+        return super().__exit__(kind, value, trace)
+
+
 def run_deck(deck_text, folder, name, retries=STEP_RETRIES):
     """Runs one deck in its own folder and returns the printed figures with the attempt count and
     the sensor move; an ngspice failure or a missing result raises. A run that stops on "timestep
@@ -201,16 +244,15 @@ def run_deck(deck_text, folder, name, retries=STEP_RETRIES):
         deck.write_text(text)
         log = folder / f"{name}.log"
         with open(log, "w") as out:
-            result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out,
-                                    stderr=subprocess.STDOUT)
+            returncode = run_ngspice(deck.name, folder, out)
         output = log.read_text(errors="replace")
         stalled = "timestep too small" in output.lower()
         if stalled:
             (folder / f"{name}.attempt{attempt}.sp").write_text(text)
             (folder / f"{name}.attempt{attempt}.log").write_text(output)
             continue
-        if result.returncode != 0:
-            raise BenchError(f"ngspice exited {result.returncode}; see {log}")
+        if returncode != 0:
+            raise BenchError(f"ngspice exited {returncode}; see {log}")
         figures = parse_figures(output)
         figures["attempts"] = attempt
         figures["sensor_move_ff"] = change.move_ff

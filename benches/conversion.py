@@ -6,7 +6,6 @@ at DONE."""
 
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -78,7 +77,7 @@ def main():
     workers = int(os.environ.get("CDC_BENCH_JOBS", "3"))
     codes = {}
     below = []
-    with ThreadPoolExecutor(max_workers=workers) as pool:
+    with bench.Pool(max_workers=workers) as pool:
         for setting, step, cs_pf, name, result in pool.map(run, jobs):
             print(f"{name}_code = {result.code}")
             print(f"{name}_ovr = {int(result.overflow)}")

@@ -10,7 +10,6 @@ trimmed packet also place 5.0 pF at setting 0 and 31.0 pF at setting 8 in the co
 import os
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -24,9 +23,10 @@ SENSOR_OFFSET_PF = 0.5
 SENSOR_STEP_PF = 1.0
 TARGET_CODES = 512
 FULL_SCALE_PF = 4.0
-# the drawn MIN and trim gate nets carry about 280 fF of wiring: without a park, TRIM 5 reached
-# its running packet only after 24 to 32 packets at tt and slow
-WARM_CYCLES = 32
+# from power-up the first 8 to 12 packets bring MIN down from the supply ramp; with every output
+# finger on the mirror's shared cascode node the step at TRIM 2, 5 and 7 (slow, tt, fast) was the
+# same after 16 packets as after 32 (doc/notes/cdc_mirror-shared-cascode.rst), and 20 leave a margin
+WARM_CYCLES = 20
 MEASURED_PACKETS = 8
 SKIPPED_PACKETS = 2
 EDGE_NS = 10
@@ -470,7 +470,7 @@ def main():
                  (f"s{setting}_high", 8, frame_sequence(), SENSOR_OFFSET_PF + SENSOR_STEP_PF,
                   setting)]
     # two workers: the packet run takes about as long as the four frames together
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with bench.Pool(max_workers=2) as pool:
         first, *frames = pool.map(lambda job: run(corner, *job), jobs)
         frames = {setting: (frames[2 * index], frames[2 * index + 1])
                   for index, setting in enumerate(SETTINGS)}

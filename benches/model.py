@@ -9,7 +9,6 @@ import subprocess
 import sys
 import time
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -782,7 +781,7 @@ def sweep(image, params_path, folder, trim, cbtrim):
         half = halves[setting % 2]
         half += [(setting, trim, cbtrim, bench.CBASE_PF[setting] + index * SWEEP_STEP_PF)
                  for index in range(steps + 1)]
-    with ThreadPoolExecutor(max_workers=THREADS) as pool:
+    with bench.Pool(max_workers=THREADS) as pool:
         results = list(pool.map(lambda item: run_model(image, params_path, item[1], folder,
                                                        f"sweep{item[0]}", quiet=True),
                                 enumerate(halves)))
@@ -933,7 +932,7 @@ def main():
     seed = int(corner.seed) if corner.seed else 1
     blocks = block_jobs(corner, settings)
 
-    with ThreadPoolExecutor(max_workers=THREADS) as pool:
+    with bench.Pool(max_workers=THREADS) as pool:
         transistor = None
         if not at_run:
             base = bench.cbase_pf(AGREEMENT_SETTING, corner.mim_factor)

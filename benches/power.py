@@ -11,7 +11,6 @@ an hour and stopped twice on the comparator's decisions."""
 
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import cdc_bench as bench  # noqa: E402
@@ -105,7 +104,7 @@ def main():
     cs_pf = bench.cbase_pf(0, corner.mim_factor) + SHORT_STEP_PF
     deck = bench.macro_deck(corner, cs_pf, pins, stop_us, "power by kind of cycle",
                             energy_control(start_us, windows, stop_us, corner.vdd, corner.vddh))
-    with ThreadPoolExecutor(max_workers=1) as pool:
+    with bench.Pool(max_workers=1) as pool:
         routing = pool.submit(routed_controller, corner.folder / "flow")
         figures = bench.run_deck(deck, corner.folder, "cycles")
     netlist, parasitics = routing.result()

@@ -5,7 +5,6 @@ code_shift is the shift at 1 pF scaled by four to the top of the range."""
 
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -37,7 +36,7 @@ def main():
             raise bench.BenchError(f"OVR at VDDH {vddh} V")
         return vddh, result.code
 
-    with ThreadPoolExecutor(max_workers=len(SUPPLIES)) as pool:
+    with bench.Pool(max_workers=len(SUPPLIES)) as pool:
         codes = dict(pool.map(run, SUPPLIES))
     for vddh, code in sorted(codes.items()):
         print(f"code_vddh_{vddh:.1f}".replace(".", "p") + f" = {code}")

@@ -75,13 +75,13 @@ mos mn_cref_x sg13_hv_nmos 0.3 0.45 1 CREF PD2 X
 # mirror bias, cascodes, pass and park switches
 mos mp_cas_low sg13_hv_pmos 1.2 1.2 4 CASM CASM VDDH
 mos mp_cas_high sg13_hv_pmos 2 0.5 1 IBN_CAS IBN_CAS CASM
-mos mp_cas_fix sg13_hv_pmos 2 0.5 1 NINT IBN_CAS DFIX
+mos mp_cas_fix sg13_hv_pmos 2 0.5 1 NINT IBN_CAS DSUM
 mos mp_min_park sg13_hv_pmos 0.3 2 1 MIN FOLLOW_H VDDH
 
 # MIN's pins of this row side by side at its left end
 set mirror_row {mp_min_park}
 foreach bit {0 1 2 3} {
-    mos mp_cas_trim$bit sg13_hv_pmos 2 0.5 1 NINT IBN_CAS DTRIM$bit
+    mos mp_cas_trim$bit sg13_hv_pmos 2 0.5 1 NINT IBN_CAS DSUM
     mos mp_pass$bit sg13_hv_pmos 0.3 2 1 GATE$bit TRL$bit MIN
     mos mp_park$bit sg13_hv_pmos 0.3 2 1 GATE$bit TRH$bit VDDH
     lappend mirror_row mp_pass$bit
@@ -141,11 +141,11 @@ for {set r -1} {$r <= $core_rows} {incr r} {
         }
         switch $group {
             in {mos $name sg13_hv_pmos 0.4 3.6 1 MIN MIN VDDH}
-            fix {mos $name sg13_hv_pmos 0.4 3.6 1 DFIX MIN VDDH}
+            fix {mos $name sg13_hv_pmos 0.4 3.6 1 DSUM MIN VDDH}
             dummy {mos $name sg13_hv_pmos 0.4 3.6 1 VDDH VDDH VDDH}
             default {
                 set bit [string index $group 1]
-                mos $name sg13_hv_pmos 0.4 3.6 1 DTRIM$bit GATE$bit VDDH
+                mos $name sg13_hv_pmos 0.4 3.6 1 DSUM GATE$bit VDDH
             }
         }
         lappend row $name

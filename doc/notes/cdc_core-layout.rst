@@ -78,11 +78,12 @@ slots mirrored through the centre, so that each group's centroid is the array's 
    * - fixed output
      - 24
      - MIN
-     - DFIX
+     - DSUM
    * - trim bits 3 to 0
      - 8, 4, 2, 1
      - GATE3 to GATE0
-     - DTRIM3 to DTRIM0
+     - DSUM (each bit drained into a cascode of its own until the trim fingers' settling was
+       found, ``cdc_mirror-shared-cascode.rst``)
    * - dummies
      - 2 in the core, 80 in the ring
      - VDDH

@@ -95,7 +95,8 @@ def test_read_conversion_without_pins_fails():
 
 
 class FakeNgspice:
-    """Stands in for ngspice: writes the next canned log and exit code on each call."""
+    """Stands in for ngspice's process: writes the next canned log on each start, and waiting
+    returns its exit code."""
 
     def __init__(self, outcomes):
         self.outcomes = list(outcomes)
@@ -109,13 +110,19 @@ class FakeNgspice:
 
         class Done:
             returncode = code
+
+            def wait(self):
+                return code
+
+            def terminate(self):
+                pass
         return Done()
 
 
 def test_run_deck_retries_a_stall_with_a_smaller_step(tmp_path, monkeypatch):
     fake = FakeNgspice([("doAnalyses: TRAN:  Timestep too small; time = 1e-4\n", 1),
                         ("x_v = 2.5\n", 0)])
-    monkeypatch.setattr(bench.subprocess, "run", fake)
+    monkeypatch.setattr(bench.subprocess, "Popen", fake)
     figures = bench.run_deck("title\ntran 1u 100u uic\n.end\n", tmp_path, "deck")
     assert figures == {"x_v": 2.5, "attempts": 2, "sensor_move_ff": 0.0}
     assert "tran 1u 100u" in fake.decks[0] and "tran 0.7u 100u" in fake.decks[1]
@@ -123,14 +130,14 @@ def test_run_deck_retries_a_stall_with_a_smaller_step(tmp_path, monkeypatch):
 
 def test_run_deck_gives_up_after_its_last_step(tmp_path, monkeypatch):
     stall = ("Timestep too small\n", 1)
-    monkeypatch.setattr(bench.subprocess, "run", FakeNgspice([stall] * len(bench.STEP_RETRIES)))
+    monkeypatch.setattr(bench.subprocess, "Popen", FakeNgspice([stall] * len(bench.STEP_RETRIES)))
     with pytest.raises(bench.BenchError):
         bench.run_deck("title\ntran 1u 100u uic\n.end\n", tmp_path, "deck")
 
 
 def test_run_deck_failure_is_not_retried(tmp_path, monkeypatch):
     fake = FakeNgspice([("Error: unknown subckt\n", 1), ("x_v = 1\n", 0)])
-    monkeypatch.setattr(bench.subprocess, "run", fake)
+    monkeypatch.setattr(bench.subprocess, "Popen", fake)
     with pytest.raises(bench.BenchError):
         bench.run_deck("title\ntran 1u 100u uic\n.end\n", tmp_path, "deck")
     assert len(fake.decks) == 1
@@ -147,7 +154,7 @@ PHASE_DECK = SENSOR_DECK.replace(".end\n", "vphi1 phi1_source 0 pulse(0 {vdd} 0.
 
 def test_conversion_retry_changes_sensor_edges_and_step(tmp_path, monkeypatch):
     fake = FakeNgspice([STALL, STALL, ("x_v = 1\n", 0)])
-    monkeypatch.setattr(bench.subprocess, "run", fake)
+    monkeypatch.setattr(bench.subprocess, "Popen", fake)
     figures = bench.run_deck(PHASE_DECK, tmp_path, "deck", bench.CONVERSION_RETRIES)
     assert figures == {"x_v": 1.0, "attempts": 3, "sensor_move_ff": -1.0}
     first, second, third = fake.decks
@@ -164,7 +171,7 @@ def test_conversion_retry_changes_sensor_edges_and_step(tmp_path, monkeypatch):
 
 def test_conversion_retry_gives_up(tmp_path, monkeypatch):
     fake = FakeNgspice([STALL] * len(bench.CONVERSION_RETRIES))
-    monkeypatch.setattr(bench.subprocess, "run", fake)
+    monkeypatch.setattr(bench.subprocess, "Popen", fake)
     with pytest.raises(bench.BenchError):
         bench.run_deck(PHASE_DECK, tmp_path, "deck", bench.CONVERSION_RETRIES)
     assert "csense sensor 0 6.000500p" in fake.decks[3] and " 4.999n 4.999n " in fake.decks[3]
@@ -239,7 +246,7 @@ def test_check_figures_missing_fails():
 def test_discharge_retry_tightens_reltol(tmp_path, monkeypatch):
     deck = "title\n.options method=gear reltol=1e-3\ncsense sensor 0 6.000000p\ntran 1u 100u uic\n.end\n"
     fake = FakeNgspice([STALL, STALL, STALL, ("x_v = 2\n", 0)])
-    monkeypatch.setattr(bench.subprocess, "run", fake)
+    monkeypatch.setattr(bench.subprocess, "Popen", fake)
     figures = bench.run_deck(deck, tmp_path, "deck", bench.DISCHARGE_RETRIES)
     assert figures["attempts"] == 4 and figures["x_v"] == 2.0
     assert ".options method=gear reltol=1e-3" in fake.decks[2]
