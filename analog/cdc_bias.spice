@@ -52,10 +52,14 @@ xbclr1 gbst BOOST_B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p p
 xbclr2 gcb BOOST_B VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * boost mirror 1:5
-* short units keep gbst fast, and the cascode gate gcb also opens and closes the output
+* 4.5 um2 a unit: with 0.5 um2 units one slow mismatch sample of 40 mirrored 2.5 instead of 4.5, its
+* OTA settled the setting-8 samples 8% short and it missed full_scale
+* (doc/notes/cdc_bias-boost-mirror-mismatch.rst). The larger gates delay the boost: IBN_BST comes
+* within 10% of its level 0.21 us after PS2 rises at slow, against 0.165 us with the short units.
+* The cascode gate gcb also opens and closes the output
 xbdc gcb gcb gbst VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xbd gbst gbst VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xbo nbo gbst VSS VSS sg13_lv_nmos w=5u l=0.5u ng=5 as=1.7p ad=1.7p ps=13.4u pd=13.4u
+xbd gbst gbst VSS VSS sg13_lv_nmos w=3u l=1.5u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xbo nbo gbst VSS VSS sg13_lv_nmos w=15u l=1.5u ng=5 as=5.1p ad=5.1p ps=33.4u pd=33.4u
 xbc nbc gcb nbo VSS sg13_lv_nmos w=5u l=0.13u ng=5 as=1.7p ad=1.7p ps=13.4u pd=13.4u
 
 * output switch

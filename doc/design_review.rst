@@ -356,3 +356,46 @@ block benches were built.
      - The model's block benches run through cdc_drivers from the controller's enables. The
        discharge bench still drives the phases through 1 kOhm and 10 ns edges.
      - ``model`` (agreement 1 code at tt in the CI run on 6a8250c).
+
+Findings under mismatch on the drawn core
+-----------------------------------------
+
+These cases came up in the 40-sample discharge runs on the drawn core, after the corners and the
+layout had landed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Each trim bit's fingers drained into a cascode of their own; bit 0's single finger (about
+       40 pA) had to charge its cascode's source alone, so codes with bits 0 to 2 took 64
+       packets to settle at fast, the trim law bent, and three fast samples missed full_scale
+       at TRIM 8.
+     - serious
+     - Every output finger drains into one node, DSUM, the source of the five cascodes in
+       parallel; every code settles within 16 packets, and the discharge bench warms up for 20
+       (doc/notes/cdc_mirror-shared-cascode.rst).
+     - Row ``full_scale`` (``discharge``, 40 samples at tt, slow and fast); ``signoff/core.toml``
+       DRC and LVS of the changed mirror.
+   * - D2
+     - The OTA's boost comes from a 1:5 mirror of 0.5 um2 units, whose mismatch halved the boost
+       in one slow sample of 40; its setting-8 samples settled 8% short, and settings 0 and 8
+       then differed by more than one TRIM code can cover.
+     - serious
+     - Mirror units of nine times the area at the same W/L; the boost current is unchanged
+       (doc/notes/cdc_bias-boost-mirror-mismatch.rst). Two slow samples remain about 3% short
+       at setting 8.
+     - Row ``full_scale`` at slow (``discharge``, 40 samples).
+   * - D3
+     - A fault in the bank (a second plate on the 2.75 pF unit) must show in the model's rows.
+     - minor
+     - The [[fault]] entry ``cbase_unit_second_plate`` reruns the model bench at every corner;
+       the two-point trim of setting 1 finds a point outside the range and the bench gives no
+       overlap.
+     - ``faults`` check of ``signoff/cdc.toml``.

@@ -89,5 +89,5 @@ bench picks gave, in mV (one run each, nominal corners):
 The discharge bench therefore warms up for 20 packets instead of 32. Its nominal runs with 32
 (``signoff sim signoff/cdc.toml discharge --corner C --samples 0``) gave packet_error_pct 3.995,
 3.974 and 4.032 at tt, slow and fast, against 3.83, 3.81 and 3.88 with the own cascodes: the
-TRIM 8 packet is now measured settled, and what remains is CREF's parasitic
-(doc/notes/cdc_core-layout-cref.rst).
+TRIM 8 packet measures 0.1 to 0.15% larger with the shared node (0.86125 against 0.86000 mV at
+tt), and most of the error is CREF's parasitic (doc/notes/cdc_core-layout-cref.rst).
