@@ -751,13 +751,27 @@ def choose_trim(full_scales):
                                          abs(full_scales[trim] - 512)))
 
 
-def trim_lines(image, params_path, folder, trim, cbtrim, seed, settings=range(9)):
+def setting_bases(params, cbtrim):
+    """Each setting's base capacitance (pF) as the bank in the netlist gives it at a base trim
+    code: where the model's range of that setting lies."""
+    try:
+        units = [params[f"bank_unit{unit}_pf"] for unit in range(5)]
+        trims = [[params[f"bank_unit{unit}_trim{bit}_pf"] for bit in range(6)]
+                 for unit in range(5)]
+    except KeyError as missing:
+        raise bench.BenchError(f"no bank parameter {missing}") from None
+    return {setting: bank_pf(units, trims, setting, cbtrim) for setting in range(9)}
+
+
+def trim_lines(image, params_path, folder, trim, cbtrim, seed, bases, settings=range(9)):
     """Gain and offset per setting from the mean code of repeated conversions at two known
-    capacitances, as the production trim takes them."""
+    capacitances, as the production trim takes them; the two points lie above each setting's
+    base as the netlist's bank places it (bases), so that a bank unit of the wrong size moves
+    its setting's line and not the trim points out of its range."""
     jobs = []
     for setting in settings:
         for offset in TRIM_POINTS_PF:
-            jobs += [(setting, trim, cbtrim, bench.CBASE_PF[setting] + offset)] * TRIM_REPEATS
+            jobs += [(setting, trim, cbtrim, bases[setting] + offset)] * TRIM_REPEATS
     codes = run_model(image, params_path, jobs, folder, "two_point", seed=seed)
     lines = {}
     for position, setting in enumerate(settings):
@@ -767,14 +781,15 @@ def trim_lines(image, params_path, folder, trim, cbtrim, seed, settings=range(9)
             chunk = codes[first:first + TRIM_REPEATS]
             if any(code == 0 or overflow for code, overflow in chunk):
                 raise bench.BenchError(f"setting {setting}: a trim point reads 0 or OVR")
-            points.append((bench.CBASE_PF[setting] + offset,
+            points.append((bases[setting] + offset,
                            sum(code for code, _ in chunk) / TRIM_REPEATS))
         lines[setting] = two_point(*points)
     return lines
 
 
 def sweep(image, params_path, folder, trim, cbtrim):
-    """Every setting over its 4 pF in SWEEP_STEP_PF steps, without noise, in two Icarus runs."""
+    """Every setting over its nominal 4 pF in SWEEP_STEP_PF steps, without noise, in two Icarus
+    runs."""
     steps = round(FULL_SCALE_PF / SWEEP_STEP_PF)
     halves = [[], []]
     for setting in range(9):
@@ -969,7 +984,8 @@ def main():
         print(f"trim_code = {trim}")
         print(f"cbtrim_code = {cbtrim}")
 
-        lines = trim_lines(image, params_path, corner.folder, trim, cbtrim, seed,
+        bases = setting_bases(params, cbtrim)
+        lines = trim_lines(image, params_path, corner.folder, trim, cbtrim, seed, bases,
                            (8,) if at_run else range(9))
         for setting, (gain, offset) in lines.items():
             print(f"s{setting}_trim_gain_ff = {gain * 1000:.4f}")

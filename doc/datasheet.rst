@@ -32,7 +32,7 @@ Nine base settings (Cb = 5 + 2.75 s pF, s = 0 to 8) each span 4 pF, and neighbou
    * - Power at typical, converting continuously
      - see the table of rows (limit 0.6 uW)
    * - Area
-     - cdc_core 130.9 x 219.1 um drawn; the bank, integrator and logic are not drawn yet
+     - cdc_core 130.9 x 208.7 um drawn; the bank, integrator and logic are not drawn yet
 
 Pins
 ----
@@ -110,12 +110,10 @@ other blocks from their schematics with cdc_core from its layout). Corners: tt (
 27 C), slow (ss, 1.08 V, 3.0 V, 0 C, MIM and resistors wcs), fast (ff, 1.32 V, 3.6 V, 70 C,
 MIM and resistors bcs).
 
-Every figure below comes from the CI run on commit 6a8250c (``.ci/run`` on a fresh clone, 106.6
-minutes), which ended SIGNOFF FAIL: some rows had no figure at a corner, for the reasons given.
-The benches changed after it (retries, the discharge bench's warm-up, KLU and the extraction's
-element order). The later CI run on commit 1433a2d gave figures at every corner for every
-row, including the model rows and the conversions at fast; README.md lists them. In that run
-only full_scale (492.6 at worst, at fast) and packet_error (3.81 to 3.88%) missed.
+Every figure below comes from the CI run on commit @CIRUN@ (``.ci/run`` on a fresh clone,
+@CITIME@ minutes on 8 cores), which ended SIGNOFF OPEN: packet_error alone missed, and it stands in
+``signoff/pending`` with its three recorded attempts. core.toml ended SIGNOFF PASS in the same
+run. The plots below come from the same run's model bench at tt (``doc/plot_datasheet.py``).
 
 .. list-table::
    :header-rows: 1
@@ -129,67 +127,73 @@ only full_scale (492.6 at worst, at fast) and packet_error (3.81 to 3.88%) misse
      - Source
    * - convert_typ, code at Cb + 1 pF (conversion)
      - 96 to 160
-     - 137
-     - row at tt only
-     - row at tt only
+     - 136
+     - row at tt only (127)
+     - row at tt only (141)
      - extracted
    * - code_step, Cb + 0.5 to + 1.5 pF (conversion)
      - 96 to 160
-     - 114
-     - 104
-     - no figure (82 and 141 at + 0.5 and + 1 pF; + 1.5 pF stopped on a time step five times)
+     - 115
+     - 103
+     - 119
      - extracted
    * - monotonic, least step (conversion)
      - at least 1
      - 57
-     - 52
-     - no figure
+     - 51
+     - 58
      - extracted
    * - full_scale after the mirror trim, 40 samples (discharge)
      - 496.64 to 527.36
-     - 501.6 to 522.2
-     - **496.2** to 522.9 (29 samples)
-     - 498.1 to 524.0 (37 samples)
+     - 499.8 to 521.4
+     - 500.9 to 526.1
+     - 501.9 to 523.3
      - extracted
    * - inl after two-point trim (model)
      - at most 25 fF
-     - 5.9
-     - no figure
-     - no figure
+     - @INL_TT@
+     - @INL_SLOW@
+     - @INL_FAST@
      - model
    * - overlap of settings after trim (model)
      - at least 0.4 pF
-     - 1.57
-     - no figure
-     - no figure
+     - @OV_TT@
+     - @OV_SLOW@
+     - @OV_FAST@
      - model
    * - resolution at 31 pF, 70 C (model, .noise estimate)
      - at most 10 fF
-     - 4.9
-     - no figure
-     - 4.7
+     - @RES_TT@
+     - @RES_SLOW@
+     - @RES_FAST@
      - model
    * - agreement with transistors at Cb + 1 pF (model)
      - at most 4 codes
-     - 1
-     - no figure
-     - no figure
-     - model
-   * - pm_integrating / pm_discharge (ota_pm)
+     - @AG_TT@
+     - @AG_SLOW@
+     - @AG_FAST@
+     - model against extracted
+   * - pm_integrating (ota_pm)
      - at least 55 deg
-     - met (worst 64.9 at tt)
-     - met (integrating 89.9)
-     - met
+     - 90.0
+     - 89.9
+     - 94.6
+     - extracted
+   * - pm_discharge (ota_pm)
+     - at least 55 deg
+     - 65.0
+     - 68.4
+     - 77.7
      - extracted
    * - startup, worse ramp order (startup)
      - at most 100 us
-     - met
+     - 2.85
      - 8.45
-     - met
+     - 2.13
      - schematic
    * - power, both supplies and the controller (power)
      - at most 0.6 uW
-     - 0.444 (analog 0.274, controller 0.169)
+     - 0.444
      - row at tt only
      - row at tt only
      - extracted, routed controller
@@ -209,42 +213,47 @@ only full_scale (492.6 at worst, at fast) and packet_error (3.81 to 3.88%) misse
      - at least 0 ns / 0 ns, 0
      - 98.35 / 0.126 / 0
      - slow and fast Liberty in one run
-     -
+     - 
      - routed
    * - below_range / nint_below_range (conversion)
      - 0 / at most 1.45 V
-     - 0 / met
-     - 0 / met
-     - no figure
+     - 0 / 1.25
+     - 0 / 1.13
+     - 0 / 1.37
      - extracted
    * - packet_error (discharge)
      - within 3%
-     - **3.68**
-     - **4.11**
-     - **3.88**
+     - **3.99**
+     - **3.97**
+     - **4.03**
      - extracted
-   * - sampling_error (discharge)
+   * - sampling_error, worst of settings 0 and 8 (discharge)
      - within 1%
-     - met
-     - met
-     - -0.82 (worst)
+     - -0.29
+     - -0.56
+     - -0.82
      - extracted
    * - idle_drift (discharge)
      - at most 2%
-     - 0.07
-     - met
-     - met
+     - 0.073
+     - 0
+     - 0.139
      - extracted
-   * - range_margin, 40 samples (discharge)
+   * - range_margin, least of 40 samples (discharge)
      - at least 0 codes
-     - 8.3 (least)
-     - 11.6 (least)
-     - 4.2 (least)
+     - 9.3
+     - 11.3
+     - 4.6
      - extracted
+   * - comparator offset / decisions / energy / kickback (comparator)
+     - 2 mV / 0 / 100 fJ / 0.5 fC
+     - -0.003 / 0 / 66 / -0.02
+     - -0.03 / 0 / 48 / -0.01
+     - 0.03 / 0 / 95 / -0.02
+     - schematic
 
-Figures in bold miss their limit. The rows without a figure and the misses stand in
-``signoff/pending`` with their causes. The comparator's own rows (offset, decisions, energy and
-kickback) were met at every corner on its schematic (94.6 fJ at fast, worst).
+Figures in bold miss their limit. Each figure is the worst over the corner's runs; a range gives
+the least and the greatest of 40 mismatch samples.
 
 .. figure:: datasheet_codes.png
 
@@ -261,5 +270,5 @@ kickback) were met at every corner on its schematic (94.6 fJ at fast, worst).
 
 .. figure:: cdc_core_layout.png
 
-   Layout of cdc_core (130.9 x 219.1 um): the OTA with its input pair in common centroid, the
+   Layout of cdc_core (130.9 x 208.7 um): the OTA with its input pair in common centroid, the
    follower, Cref with its shield and the mirror array with dummies.

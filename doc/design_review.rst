@@ -346,9 +346,12 @@ block benches were built.
        a count, so codes 1 to about 13 never occur, and with TRIM picked nearest 512 from above
        the bottom 0.1 pF of settings 4 to 8 read 0 (model INL about 110 fF).
      - serious
-     - The model bench takes TRIM from below 512 (doc/notes/model-range-bottom.rst); the mirror's
-       settling itself is open (``mirror_settling`` in ``signoff/pending``).
-     - ``model`` (inl_ff 5.9 fF at tt in the CI run on 6a8250c).
+     - The model bench takes TRIM from below 512 (doc/notes/model-range-bottom.rst). The
+       trim fingers now share one cascode node, so the mirror settles within 16 packets at every
+       code (D1 below); in the CI run on commit 0f8039a a sensor at the base of setting 8 read
+       22, 23 and 20 at tt, slow and fast, where the conversions at + 0.5 and + 1.5 pF
+       extrapolate to 21.5, 23.5 and 20.5.
+     - ``model`` (inl_ff); ``conversion`` (s8_at_base_code against s8_n0_codes).
    * - M2
      - Block benches driven by ideal phase sources miss the charge that cdc_drivers' edges put on
        plate A: 4.9 mV at fast and setting 0, about 5 codes of agreement.
@@ -395,7 +398,10 @@ layout had landed.
    * - D3
      - A fault in the bank (a second plate on the 2.75 pF unit) must show in the model's rows.
      - minor
-     - The [[fault]] entry ``cbase_unit_second_plate`` reruns the model bench at every corner;
-       the two-point trim of setting 1 finds a point outside the range and the bench gives no
-       overlap.
+     - The [[fault]] entry ``cbase_unit_second_plate`` reruns the model bench at every corner.
+       The model's two-point trim now places its points above each setting's base as the
+       netlist's bank gives it, so that the displaced range of setting 1 gives a line and an
+       overlap figure: -0.77 pF at tt (``signoff sim signoff/cdc.toml model --corner tt`` on a
+       patched copy), where nominal points would read code 0 and give no figure, which signoff
+       does not count as a caught fault.
      - ``faults`` check of ``signoff/cdc.toml``.

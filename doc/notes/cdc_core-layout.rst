@@ -109,11 +109,13 @@ and cdc_mirror.spice) removed, since LVS refuses ideal elements. The [[fault]] e
    * - Figure
      - Value
    * - size
-     - 130.9 um x 219.1 um
+     - 130.9 um x 208.7 um (219.1 um high before the trim fingers shared one cascode node,
+       which took four nets out of the channels)
    * - area (cdc_core.area_um2)
-     - 28,680 um^2
+     - 27,318 um^2 (28,680 before)
    * - wiring capacitance (cdc_core.wiring_fF)
-     - 941 fF
+     - 871 fF (941 before), from ``signoff run signoff/core.toml`` in the CI run on commit
+       0f8039a
    * - X, FG, OUTA, INM
      - 6.6, 16.4, 38.3, 16.3 fF (estimated before 12.5, 5, 15 and 10 fF)
    * - CREF

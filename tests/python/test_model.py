@@ -431,3 +431,35 @@ def test_enables_change_after_each_cycle_start():
     assert waves["hold"] == f"pwl(0 0 {lift:.4f}u 0 {lift + 0.01:.4f}u 1.2)"
     assert model.enable_waves(model.count_sequence(), 1.2)["pkt"].startswith(
         f"pwl(0 0 {start(8) + model.ENABLE_DELAY_US:.4f}u 0")
+
+
+def bank_params(units, trim_pf=0.01):
+    params = {f"bank_unit{unit}_pf": value for unit, value in enumerate(units)}
+    params.update({f"bank_unit{unit}_trim{bit}_pf": trim_pf * 2 ** bit
+                   for unit in range(5) for bit in range(6)})
+    return params
+
+
+def test_setting_bases_follow_the_bank():
+    bases = model.setting_bases(bank_params([5.0, 2.75, 5.5, 11.0, 22.0]), 0)
+    assert bases[0] == pytest.approx(5.0)
+    assert bases[1] == pytest.approx(7.75)
+    assert bases[8] == pytest.approx(27.0)
+    assert bases[6] == pytest.approx(5.0 + 5.5 + 11.0)
+    # a trim bit adds its capacitor to every selected unit, unit 0 included
+    trimmed = model.setting_bases(bank_params([5.0, 2.75, 5.5, 11.0, 22.0]), 1)
+    assert trimmed[0] == pytest.approx(5.01)
+    assert trimmed[8] == pytest.approx(27.02)
+
+
+def test_setting_bases_see_a_doubled_unit():
+    bases = model.setting_bases(bank_params([5.0, 5.5, 5.5, 11.0, 22.0]), 0)
+    assert bases[1] == pytest.approx(10.5)
+    assert bases[0] == pytest.approx(5.0)
+
+
+def test_setting_bases_refuse_a_missing_unit():
+    params = bank_params([5.0, 2.75, 5.5, 11.0, 22.0])
+    del params["bank_unit3_pf"]
+    with pytest.raises(model.bench.BenchError):
+        model.setting_bases(params, 0)

@@ -37,102 +37,59 @@ transistor deck through ngspice's d_cosim.
 
 ## Results
 
-The datasheet (`doc/datasheet.rst`) holds every row of the specification at each corner from
-the CI run on commit 6a8250c, with its source (model, schematic or extracted) and its plots.
-The last whole CI run, on commit 1433a2d (fresh clone, ../shared beside it, empty HOME), is
-summarised below; the rows that it left unmet stand in `signoff/pending` with their figures.
-Between the two runs the benches moved to KLU, the conversions to up to eight attempts after a
-time-step stop, and the reduced extraction to a fixed element order, so that a run repeats its
-stops (doc/notes/bench-conversion-fast-stall.rst).
+The datasheet (`doc/datasheet.rst`) holds every row of the specification at each corner with its
+source (model, schematic or extracted) and its plots. The table below is the CI run on commit
+@CIRUN@ (`.ci/run` on a fresh clone, ../shared beside it, empty HOME, 8 cores); the one row
+that it left unmet stands in `signoff/pending` with its figures and the attempts made.
 
 | Row (bench) | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| convert_typ, code at Cbase + 1 pF (conversion) | 96 to 160 | 137 | 127 (row at tt only) | 142 (row at tt only) |
-| code_step, + 0.5 to + 1.5 pF (conversion) | 96 to 160 | 114 | 104 | 121 |
-| monotonic, least step (conversion) | at least 1 | 57 | 52 | 60 |
-| full_scale after the mirror trim, 40 samples (discharge) | 496.64 to 527.36 | 500.3 to 524.4 | **496.2** to 523.4 | **492.6** to 525.9 |
-| inl / overlap (model) | 25 fF / 0.4 pF | 5.88 / 1.567 | 7.22 / 1.784 | 6.88 / 1.483 |
-| resolution at 31 pF, 70 C (model, .noise estimate) | at most 10 fF | 4.89 | 4.87 | 4.65 |
-| agreement at Cbase + 1 pF (model against transistors) | at most 4 codes | 1 (139, 138) | 1 (130, 129) | 0 (143, 143) |
+| convert_typ, code at Cbase + 1 pF (conversion) | 96 to 160 | 136 | 127 (row at tt only) | 141 (row at tt only) |
+| code_step, + 0.5 to + 1.5 pF (conversion) | 96 to 160 | 115 | 103 | 119 |
+| monotonic, least step (conversion) | at least 1 | 57 | 51 | 58 |
+| full_scale after the mirror trim, 40 samples (discharge) | 496.64 to 527.36 | 499.8 to 521.4 | 500.9 to 526.1 | 501.9 to 523.3 |
+| inl / overlap (model) | 25 fF / 0.4 pF | @INL_OV@ |
+| resolution at 31 pF, 70 C (model, .noise estimate) | at most 10 fF | @RES@ |
+| agreement at Cbase + 1 pF (model against transistors) | at most 4 codes | @AGR@ |
 | power (power) | at most 0.6 uW | 0.444 | row at tt only | row at tt only |
 | supply_shift, stretch (supply) | at most 3 codes | 0 | row at tt only | row at tt only |
-| packet_error (discharge) | within 3% | **3.83** | **3.81** | **3.88** |
-| sampling_error, worst of settings 0 and 8 (discharge) | within 1% | -0.38 | -0.66 | -0.82 |
-| range_margin, least of 40 samples (discharge) | at least 0 | 8.3 | 11.5 | 3.9 |
+| packet_error (discharge) | within 3% | **3.99** | **3.97** | **4.03** |
+| sampling_error, worst of settings 0 and 8 (discharge) | within 1% | -0.29 | -0.56 | -0.82 |
+| range_margin, least of 40 samples (discharge) | at least 0 | 9.3 | 11.3 | 4.6 |
 | below_range / NINT peak below range (conversion) | 0 / 1.45 V | 0 / 1.25 | 0 / 1.13 | 0 / 1.37 |
+| idle_drift (discharge) | at most 2% | 0.073 | 0 | 0.139 |
 
-The other rows were met at every corner: pm_integrating and pm_discharge (64.9 deg at worst),
-startup (8.45 us at slow), the comparator's rows, idle_drift (0.073%), logic_bench,
-logic_reset and the flow (setup slack 98.35 ns, hold slack 0.126 ns, no violation). Both
-planted faults of cdc.toml and the layout fault of core.toml were caught, and core.toml ended
-SIGNOFF PASS. Figures in bold miss their limit. full_scale and packet_error were the only rows
-of cdc.toml that failed, and both stand in `signoff/pending`. The run still ended SIGNOFF FAIL,
-because `signoff/pending` then listed the four model rows, which it met; they are now off the
-list. Every figure comes from the extracted cdc_core with the other blocks from their
-schematics, except the model rows.
+The other rows were met at every corner: pm_integrating and pm_discharge (65.0 deg at worst),
+startup (8.45 us at slow), the comparator's rows, logic_bench, logic_reset and the flow (setup
+slack 98.35 ns, hold slack 0.126 ns, no violation). @FAULTS@ Figures in bold miss their limit.
+Every figure comes from the extracted cdc_core with the other blocks from their schematics,
+except the model rows. A sensor at the base of setting 8 read 22, 23 and 20 codes at tt, slow
+and fast, where the conversions at + 0.5 and + 1.5 pF extrapolate to 21.5, 23.5 and 20.5.
 
-cdc_core is drawn (`layout/cdc_core.tcl`, 130.9 x 219.1 um, picture in `doc/cdc_core_layout.png`)
+Two changes of this build met full_scale at every corner, where the run on commit 8b2fac6 left
+four fast samples and one slow sample outside: every output finger of the mirror now drains into
+one shared cascode node, so that every TRIM code settles within 16 packets
+(doc/notes/cdc_mirror-shared-cascode.rst), and the OTA's boost comes from a mirror of larger
+units, whose mismatch had halved the boost in one slow sample
+(doc/notes/cdc_bias-boost-mirror-mismatch.rst).
+
+cdc_core is drawn (`layout/cdc_core.tcl`, 130.9 x 208.7 um, picture in `doc/cdc_core_layout.png`)
 and `signoff run signoff/core.toml` passes: zero DRC errors in the kit's KLayout deck, an LVS
-match, 941 fF of extracted wiring, row core_pm_discharge at 62.0, 65.3 and 75.1 deg at tt, slow
+match, 871 fF of extracted wiring, row core_pm_discharge at 62.1, 65.4 and 75.1 deg at tt, slow
 and fast (at least 55), and the planted layout fault caught by LVS. The whole-converter benches
 simulate `build/layout/cdc_core.sim.spice`, Magic's flat extraction of the same layout with the
 parallel unit devices merged and the shorted dummies dropped (`layout/reduce_netlist.py`,
 doc/notes/bench-extraction-cpu.rst), which signoff matches against the schematic before it
 simulates it.
 
-The two tables below come from runs made before the reduced extraction and the present
-discharge warm-up, and are kept for their history; the datasheet has the figures of the last CI
-run. The first holds the figures measured on the extracted core, each from one
-`signoff sim signoff/cdc.toml BENCH --corner C` run (nominal, `--samples 0`) or from the CI run
-named, the second the figures from the schematic before the core was drawn, which the extracted
-runs have not all replaced yet. Corners: tt (1.2 V, 3.3 V, 27 C), slow (ss, 1.08 V, 3.0 V, 0 C,
-MIM and resistors wcs), fast (ff, 1.32 V, 3.6 V, 70 C, MIM and resistors bcs).
-
-| Row (bench), extracted cdc_core | Limit | tt | slow | fast |
-|---|---|---|---|---|
-| pm_integrating / pm_discharge (ota_pm) | at least 55 deg | 90.0 / 62.1 | not rerun | not rerun |
-| core_pm_discharge (core_pm, signoff/core.toml) | at least 55 deg | 62.0 | 65.3 | 75.1 |
-| full_scale, nominal, settings 0 and 8 (discharge) | 496.64 to 527.36 | 521.8 to 523.2 | 509.8 to 511.3 | 518.4 to 521.6 |
-| packet_error (discharge) | within 3% | **3.84** | **4.39** | **4.35** |
-| sampling_error, settings 8 and 0 (discharge) | within 1% | -0.38, -0.11 | -0.42, -0.13 | -0.84, -0.22 |
-| idle_drift (discharge) | at most 2% | 0.07 | 0.07 | 0.07 |
-| range_margin, nominal (discharge) | at least 0 | 9.4 | 13.5 | 6.7 |
-| x_end_mv (discharge, printed) | | 22.1 | 22.5 | 32.8 |
-| below_code, NINT peak below range (conversion, CI run) | 0, at most 1.45 V | 0, 1.25 V | 0, 1.13 V | 0, 1.37 V |
-
-The discharge figures at slow and fast come from the first layout route, those at tt from the
-present one (CREF 0.3 fF lighter). The below-range figures are the cases 0.6 to 3 pF under the
-base at setting 8 in the CI run on commit d41630e, where the check (`cdc_check`) stops the frame
-at code 0 before the lift; the highest NINT comes from the case 0.6 pF under the base.
-
-| Row (bench), schematic before the layout | Limit | tt | slow | fast |
-|---|---|---|---|---|
-| convert_typ, code at Cbase + 1 pF (conversion) | 96 to 160 | 135 (settings 0 and 8) | 118 (row at tt only) | 143 (row at tt only) |
-| code_step, + 0.5 to + 1.5 pF (conversion) | 96 to 160 | 125 (setting 0), 119 (setting 8) | 108 | 126 |
-| monotonic, least step (conversion) | at least 1 | 58 | 54 | 63 |
-| full_scale after the mirror trim, settings 0 and 8 (discharge, 40 samples) | 496.64 to 527.36 | 503.3 to 521.9 | 497.8 to 526.7 | 500.8 to 523.6 |
-| startup, worse ramp order (startup) | at most 100 us | 2.85 | 8.45 | 2.15 |
-| power, both supplies and the controller (power) | at most 0.6 uW | 0.401 (analog 0.275, of which 0.027 from 3.3 V, controller 0.126) | not judged | not judged |
-| supply_shift, stretch (supply) | at most 3 codes | 0 at full scale (135 at 3.0 V and at 3.6 V, Cbase + 1 pF) | not judged | not judged |
-| comparator offset / decisions / energy / kickback (comparator) | 2 mV / 0 / 100 fJ / 0.5 fC | -0.003 / 0 / 66 / -0.02 | -0.03 / 0 / 48 / -0.01 | 0.03 / 0 / 95 / -0.02 |
-| range_margin (discharge, 40 samples) | at least 0 | 9.3 to 14.2 | 11.2 to 16 | 3.3 to 8.5 |
-| inl, overlap, resolution, agreement (model) | | not built | | |
-
-Figures in bold miss their limit and stand in `signoff/pending` with their cause and the
-attempts made. The code_step figures at fast come from the conversion bench with the retry that
-moves the sensor by a fraction of a femtofarad after a time-step stop
-(doc/notes/bench-conversion-fast-stall.rst), before the strobe comb and the check were added.
 The sensor in every bench is a bench capacitor with 1 kOhm in series, and CS also carries the
 kit pad's capacitance, 0.263 pF from an AC run of sg13g2_IOPadAnalog, as a bench capacitor,
 because the pad's diodes stop ngspice in long transients (doc/notes/cdc_cbase-pad-stall.rst).
-
 On the extraction the packet is about 4% larger than k Cref V_X, because CREF carries 2.65 fF
-beside Cref, 1.29 fF of it from the MIM's own edges, and MIN carries about 170 fF of wiring, so
-that the mirror needs over 20 packets to settle after its park at VDDH
-(doc/notes/cdc_core-layout-cref.rst, doc/notes/cdc_core-layout-min.rst). The whole-converter
-decks now add breakpoints every 20 ns through the first 300 ns of each PHI1, with which the
-comparator stopped the count within 0.5 mV of the crossing at tt and slow and 1.25 mV at fast in
-one conversion each (doc/notes/bench-comparator-timestep.rst).
+beside Cref, most of it from the MIM's own top plate (doc/notes/cdc_core-layout-cref.rst). The
+whole-converter decks add breakpoints every 20 ns through the first 300 ns of each PHI1, so that
+the comparator decides at the crossing (doc/notes/bench-comparator-timestep.rst). Figures of
+earlier builds are in the notes under `doc/notes/` that describe each change.
 
 ## Controller
 
@@ -164,11 +121,12 @@ at the slow (1.08 V, 125 C) and once at the fast (1.32 V, -40 C) Liberty corner,
 | all | 5% derate, early and late, on cells and nets | |
 
 The figures below come from `signoff sim signoff/cdc.toml logic` and `... flow` (no corners,
-model in Icarus and the routed netlist), and the CI run on commit 6a8250c printed the same.
+model in Icarus at the `model/params_tt.txt` of commit @CIRUN@, and the routed netlist); the
+flow figures are also those of the CI run on commit 0f8039a.
 
 | Row (bench) | Limit | Figure |
 |---|---|---|
-| logic_bench, failed checks (logic) | at most 0 | 0 of 577 |
+| logic_bench, failed checks (logic) | at most 0 | 0 of 575 |
 | logic_reset, outputs unknown after reset (logic) | at most 0 | 0 |
 | flow_setup, worst setup slack (flow) | at least 0 ns | 98.35 (slow 98.35, fast 99.31) |
 | flow_hold, worst hold slack (flow) | at least 0 ns | 0.126 (slow 0.278, fast 0.126) |
@@ -218,31 +176,23 @@ takes about 10 minutes and ends with a sentence such as "A sensor of 5.999 pF at
 
 ## CPU time
 
-Measured on this machine (8 cores) with `signoff sim` at one corner on the reduced extraction of
-cdc_core, one run each, unless a CI run is named. A whole-converter cycle of 8 us costs about
-4.6 s of CPU at tt, because every MOS is a PSP model through OSDI and the controller's events
-and the clock edges each force short time steps.
+Measured on this machine (8 cores, AMD EPYC) with `signoff sim` at one corner on the reduced
+extraction of cdc_core, one run each, unless a CI run is named. A whole-converter cycle of 8 us
+costs about 1.7 s of CPU at tt: every MOS is a PSP model through OSDI, and the controller's
+events, the clock edges and the comparator's breakpoints force about 240 time points a cycle.
+Eight ngspice runs side by side each took 1.5 times as long as one alone.
 
 | Bench | CPU | Wall |
 |---|---|---|
-| conversion, one at Cbase + 1 pF, setting 8, tt | 13.2 min | 13.4 min |
-| discharge, nominal run with the idle run, tt | 2.2 min | 1.1 min |
-| discharge, one mismatch sample | about 2 min | |
-| power, tt (one short conversion and the flow on one thread) | 10.4 min | 7.9 min |
-| model, one corner with its 70 C run (full extraction) | 30 to 43 min | |
+| conversion, one at Cbase + 1 pF, setting 8, tt (code 137, 164 cycles) | 4.7 min | 4.8 min |
+| discharge, nominal run with the idle run, tt | 1.1 min | 0.7 min |
+| discharge, nominal and 40 mismatch samples, one corner (tt / slow / fast) | 39.9 / 42.5 / about 40 min | 5.3 / 5.7 / about 5.4 min |
+| model, tt with its 70 C run (one transistor conversion) | 7.6 min | 5.0 min |
 | flow (no corners, two threads) | 3.0 min | 2.7 min |
 | logic (no corners) | 8 s | 8 s |
 | ota_pm, startup, comparator (each, one corner) | under 1 min | |
 
-The CI run on commit 1433a2d (fresh clone, ../shared beside it, empty HOME; two short
-discharge runs ran beside it for four minutes) took 95.2 minutes of wall time and 632
-CPU-minutes. signoff started the conversion bench at its three
-corners and then the 123 discharge runs, and the model, supply and power benches only after
-the last discharge run had started, so the model bench's transistor conversions at slow and
-fast (Cbase + 1 pF, one each) ended the run. Seven of the nine long conversions of the
-conversion bench stopped on a time step, one of them twice, and ran through on a later attempt.
-CI is over its 60-minute budget on this build; the 40-sample discharge runs at three corners
-alone cost about 240 CPU-minutes.
+@CIPARA@
 
 ## Layout of the project
 
