@@ -110,10 +110,11 @@ other blocks from their schematics with cdc_core from its layout). Corners: tt (
 27 C), slow (ss, 1.08 V, 3.0 V, 0 C, MIM and resistors wcs), fast (ff, 1.32 V, 3.6 V, 70 C,
 MIM and resistors bcs).
 
-Every figure below comes from the CI run on commit @CIRUN@ (``.ci/run`` on a fresh clone,
-@CITIME@ minutes on 8 cores), which ended SIGNOFF OPEN: packet_error alone missed, and it stands in
+Every figure below comes from the CI run on commit db0cea6 (``.ci/run`` on a fresh clone,
+57.0 minutes on 8 cores), which ended SIGNOFF OPEN: packet_error alone missed, and it stands in
 ``signoff/pending`` with its three recorded attempts. core.toml ended SIGNOFF PASS in the same
-run. The plots below come from the same run's model bench at tt (``doc/plot_datasheet.py``).
+run, and every planted fault was caught. The plots below come from the same run's model bench at
+tt (``doc/plot_datasheet.py``).
 
 .. list-table::
    :header-rows: 1
@@ -151,27 +152,27 @@ run. The plots below come from the same run's model bench at tt (``doc/plot_data
      - extracted
    * - inl after two-point trim (model)
      - at most 25 fF
-     - @INL_TT@
-     - @INL_SLOW@
-     - @INL_FAST@
+     - 5.73
+     - 7.06
+     - 5.81
      - model
    * - overlap of settings after trim (model)
      - at least 0.4 pF
-     - @OV_TT@
-     - @OV_SLOW@
-     - @OV_FAST@
+     - 1.568
+     - 1.836
+     - 1.486
      - model
    * - resolution at 31 pF, 70 C (model, .noise estimate)
      - at most 10 fF
-     - @RES_TT@
-     - @RES_SLOW@
-     - @RES_FAST@
+     - 4.27
+     - 4.37
+     - 4.65
      - model
    * - agreement with transistors at Cb + 1 pF (model)
      - at most 4 codes
-     - @AG_TT@
-     - @AG_SLOW@
-     - @AG_FAST@
+     - 0 (138 against 138)
+     - 0 (128, 128)
+     - 1 (142, 141)
      - model against extracted
    * - pm_integrating (ota_pm)
      - at least 55 deg

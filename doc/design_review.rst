@@ -394,7 +394,8 @@ layout had landed.
      - Mirror units of nine times the area at the same W/L; the boost current is unchanged
        (doc/notes/cdc_bias-boost-mirror-mismatch.rst). Two slow samples remain about 3% short
        at setting 8.
-     - Row ``full_scale`` at slow (``discharge``, 40 samples).
+     - Row ``full_scale`` at slow (``discharge``, 40 samples: 500.9 to 526.1 in the CI run on
+       commit db0cea6).
    * - D3
      - A fault in the bank (a second plate on the 2.75 pF unit) must show in the model's rows.
      - minor
@@ -404,4 +405,5 @@ layout had landed.
        overlap figure: -0.77 pF at tt (``signoff sim signoff/cdc.toml model --corner tt`` on a
        patched copy), where nominal points would read code 0 and give no figure, which signoff
        does not count as a caught fault.
-     - ``faults`` check of ``signoff/cdc.toml``.
+     - ``faults`` check of ``signoff/cdc.toml`` (caught in the CI run on commit db0cea6,
+       overlap -0.77 to -0.62 pF); doc/notes/model-bench-fault-figure.rst.

@@ -148,8 +148,11 @@ settings and trim codes, one frame each:
 1. the base trim code that keeps setting 8 whole (Cb nominal to 31.0 pF) and 5.0 pF at setting 0
    above code 0 with 31.0 pF nearest code 520, at TRIM 8; the mirror trim whose full scale over
    3 pF at setting 8 lies nearest 512 from below; the base trim again at that mirror trim;
-2. the two-point trim: the mean code of 16 conversions at Cb + 0.5 and Cb + 3.5 pF (nominal Cb)
-   gives a gain and an offset per setting;
+2. the two-point trim: the mean code of 16 conversions at Cb + 0.5 and Cb + 3.5 pF gives a gain
+   and an offset per setting, with Cb the setting's bank from the netlist's unit and trim
+   capacitors at the chosen base trim (about 0.2 pF above the nominal base at tt), so that a
+   bank unit of the wrong size moves its setting's line instead of leaving a point outside the
+   range (``setting_bases`` in ``benches/model.py``);
 3. ``inl_ff``: the largest distance of the trimmed code from the sensor, over every setting swept
    from nominal Cb to Cb + 4 pF in 10 fF steps without noise; it includes the quantization of the
    codes (half an LSB) and of the trim;
@@ -166,8 +169,9 @@ gives the load points all the values of setting 8, trims as above (the two-point
 8 alone) and prints the resolution and the model's terms, without the transistor conversion.
 
 A frame whose count reaches the mirror before it has settled reads a code near the first packets
-that deliver charge: on the extracted core the first 13 packets after the park deliver nothing
-(``mirror_settling`` in ``signoff/pending``), so codes 1 to about 13 never occur and a setting's
+that deliver charge: on the extracted core the first 13 packets after the park delivered nothing
+(doc/notes/model-range-bottom.rst, before the mirror's shared cascode node), so codes 1 to about
+13 never occur and a setting's
 4 pF needs about 18 + full scale codes. This is why the mirror trim is taken from below 512.
 
 Results

@@ -25,6 +25,8 @@ codes with several trim bits set, not from the 1/64 step of the trim.
 This is not yet in CI: 64 warm-up packets on every check run would add about a quarter to the
 discharge bench's CPU time. The fixes are a warm-up that follows the code (short at TRIM 8,
 where the mirror settles within 12 packets, long at the codes whose bit nets join MIN) or a
-mirror whose MIN and bit gate nets settle faster (key mirror_settling in ``signoff/pending``).
+mirror whose MIN and bit gate nets settle faster. The cause turned out to be the trim fingers'
+own cascodes; with one shared cascode node every code settles within 16 packets, and the 40
+samples at fast read 501.9 to 523.3 (cdc_mirror-shared-cascode.rst, CI run on commit db0cea6).
 The slow sample 39 is a different case: its settings 0 and 8 differ by 5% before trim (424.17
 against 403.85 at TRIM 8), so no single code serves both.

@@ -62,7 +62,8 @@ gate net carries 106 fF of wiring, which joins MIN through the pass switch whene
 set, so MIN is still settling when the bench measures. The discharge bench's trim law and the
 converter's first packets both see this. The fix is a mirror whose MIN and gate nets are short
 (the unit array wired along its rows) or a park level for MIN nearer its running point; neither
-is built, and the open item stands in ``signoff/pending`` (key mirror_settling).
+is built. The slow codes were later traced to the trim fingers' own cascodes rather than to MIN,
+and one shared cascode node removed them (cdc_mirror-shared-cascode.rst).
 
 Warm-up length, measured on the reduced extraction (packet runs of the discharge bench, one run
 each, reltol 1e-3, packet step over 8 packets read from the meas lines):

@@ -18,5 +18,7 @@ gave TRIM 5 and CBTRIM 32, codes 26 to 526 over every setting's 4 pF and an INL 
 parameters from the extracted core, ``signoff sim signoff/cdc.toml model --corner tt``), where
 the first 13 packets of the count run deliver under 10% of a running packet each. The circuit is
 not changed. A park level for MIN
-nearer its running point would remove the dead packets (``mirror_settling`` in
-``signoff/pending``).
+nearer its running point would remove the dead packets; it is not built. The trim fingers' slow
+settling was later removed by a shared cascode node (cdc_mirror-shared-cascode.rst), but the
+park still starts each count from MIN at VDDH, and the first packets of a count were not
+measured again after that change.

@@ -11,15 +11,20 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches"))
 import cdc_bench as bench  # noqa: E402
 
 
-@pytest.fixture
-def slow_ngspice(tmp_path, monkeypatch):
-    """An ngspice on PATH that writes its pid and then sleeps for a minute."""
+def fake_ngspice(tmp_path, monkeypatch, script):
+    """Puts a shell script named ngspice first on PATH."""
     tools = tmp_path / "bin"
     tools.mkdir()
     fake = tools / "ngspice"
-    fake.write_text("#!/bin/sh\necho $$ > pid\nexec sleep 60\n")
+    fake.write_text("#!/bin/sh\n" + script)
     fake.chmod(0o755)
     monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+
+
+@pytest.fixture
+def slow_ngspice(tmp_path, monkeypatch):
+    """An ngspice that writes its pid and then sleeps for a minute."""
+    fake_ngspice(tmp_path, monkeypatch, "echo $$ > pid\nexec sleep 60\n")
     yield tmp_path
     bench._STOPPING.clear()
 
@@ -61,12 +66,7 @@ def test_no_run_starts_after_a_failure(slow_ngspice):
 
 
 def test_pool_without_failure_waits_for_its_runs(tmp_path, monkeypatch):
-    tools = tmp_path / "bin"
-    tools.mkdir()
-    fake = tools / "ngspice"
-    fake.write_text("#!/bin/sh\nsleep 1\necho 'figure = 4.5'\n")
-    fake.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    fake_ngspice(tmp_path, monkeypatch, "sleep 1\necho 'figure = 4.5'\n")
     with bench.Pool(max_workers=2) as pool:
         runs = [pool.submit(bench.run_deck, "* deck\n.end\n", tmp_path / "runs", f"run{index}")
                 for index in range(2)]

@@ -39,7 +39,7 @@ transistor deck through ngspice's d_cosim.
 
 The datasheet (`doc/datasheet.rst`) holds every row of the specification at each corner with its
 source (model, schematic or extracted) and its plots. The table below is the CI run on commit
-@CIRUN@ (`.ci/run` on a fresh clone, ../shared beside it, empty HOME, 8 cores); the one row
+db0cea6 (`.ci/run` on a fresh clone, ../shared beside it, empty HOME, 8 cores); the one row
 that it left unmet stands in `signoff/pending` with its figures and the attempts made.
 
 | Row (bench) | Limit | tt | slow | fast |
@@ -48,9 +48,9 @@ that it left unmet stands in `signoff/pending` with its figures and the attempts
 | code_step, + 0.5 to + 1.5 pF (conversion) | 96 to 160 | 115 | 103 | 119 |
 | monotonic, least step (conversion) | at least 1 | 57 | 51 | 58 |
 | full_scale after the mirror trim, 40 samples (discharge) | 496.64 to 527.36 | 499.8 to 521.4 | 500.9 to 526.1 | 501.9 to 523.3 |
-| inl / overlap (model) | 25 fF / 0.4 pF | @INL_OV@ |
-| resolution at 31 pF, 70 C (model, .noise estimate) | at most 10 fF | @RES@ |
-| agreement at Cbase + 1 pF (model against transistors) | at most 4 codes | @AGR@ |
+| inl / overlap (model) | 25 fF / 0.4 pF | 5.73 / 1.568 | 7.06 / 1.836 | 5.81 / 1.486 |
+| resolution at 31 pF, 70 C (model, .noise estimate) | at most 10 fF | 4.27 | 4.37 | 4.65 |
+| agreement at Cbase + 1 pF (model against transistors) | at most 4 codes | 0 (138, 138) | 0 (128, 128) | 1 (142, 141) |
 | power (power) | at most 0.6 uW | 0.444 | row at tt only | row at tt only |
 | supply_shift, stretch (supply) | at most 3 codes | 0 | row at tt only | row at tt only |
 | packet_error (discharge) | within 3% | **3.99** | **3.97** | **4.03** |
@@ -61,7 +61,7 @@ that it left unmet stands in `signoff/pending` with its figures and the attempts
 
 The other rows were met at every corner: pm_integrating and pm_discharge (65.0 deg at worst),
 startup (8.45 us at slow), the comparator's rows, logic_bench, logic_reset and the flow (setup
-slack 98.35 ns, hold slack 0.126 ns, no violation). @FAULTS@ Figures in bold miss their limit.
+slack 98.35 ns, hold slack 0.126 ns, no violation). All three planted faults of cdc.toml were caught: count_one_short by logic_bench (72 failed checks), startup_injector_off by startup (174.45 us at slow) and cbase_unit_second_plate by overlap (-0.77 to -0.62 pF). The layout fault of core.toml was caught by LVS, core.toml ended SIGNOFF PASS, and cdc.toml SIGNOFF OPEN with packet_error its one open row. Figures in bold miss their limit.
 Every figure comes from the extracted cdc_core with the other blocks from their schematics,
 except the model rows. A sensor at the base of setting 8 read 22, 23 and 20 codes at tt, slow
 and fast, where the conversions at + 0.5 and + 1.5 pF extrapolate to 21.5, 23.5 and 20.5.
@@ -121,7 +121,7 @@ at the slow (1.08 V, 125 C) and once at the fast (1.32 V, -40 C) Liberty corner,
 | all | 5% derate, early and late, on cells and nets | |
 
 The figures below come from `signoff sim signoff/cdc.toml logic` and `... flow` (no corners,
-model in Icarus at the `model/params_tt.txt` of commit @CIRUN@, and the routed netlist); the
+model in Icarus at the `model/params_tt.txt` of commit db0cea6, and the routed netlist); the
 flow figures are also those of the CI run on commit 0f8039a.
 
 | Row (bench) | Limit | Figure |
@@ -192,7 +192,14 @@ Eight ngspice runs side by side each took 1.5 times as long as one alone.
 | logic (no corners) | 8 s | 8 s |
 | ota_pm, startup, comparator (each, one corner) | under 1 min | |
 
-@CIPARA@
+The CI run on commit db0cea6 took 57.0 minutes of wall time and 320 CPU-minutes (`time`
+around `.ci/run`): about 1 minute for core.toml, 43 minutes for the rows of cdc.toml and 13
+minutes for its three faults, most of that the model bench with its transistor conversion at
+each corner under the bank fault. Five conversions of the conversion bench stopped on a time
+step and ran through on a later attempt, the fast one at Cbase + 1.5 pF on its fourth. The same
+cdc.toml on commit 8b2fac6, with 32 warm-up packets and without the model fault, took 45.0
+minutes and 289 CPU-minutes on this machine. The CI run on commit 1433a2d had taken 95.2
+minutes; the cause of that difference was not traced.
 
 ## Layout of the project
 
