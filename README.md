@@ -177,7 +177,10 @@ takes about 10 minutes and ends with a sentence such as "A sensor of 5.999 pF at
 ## CPU time
 
 Measured on this machine (8 cores, AMD EPYC) with `signoff sim` at one corner on the reduced
-extraction of cdc_core, one run each, unless a CI run is named. A whole-converter cycle of 8 us
+extraction of cdc_core, one run each, unless a CI run is named. The conversion, the nominal
+discharge run and the model run were made on commit 8b2fac6; the 40-sample discharge runs at tt
+and slow on the circuit of commit 0f8039a, and at fast on that of commit 186f1db (before the
+larger boost mirror, which leaves the boost current unchanged). A whole-converter cycle of 8 us
 costs about 1.7 s of CPU at tt: every MOS is a PSP model through OSDI, and the controller's
 events, the clock edges and the comparator's breakpoints force about 240 time points a cycle.
 Eight ngspice runs side by side each took 1.5 times as long as one alone.
