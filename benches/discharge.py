@@ -3,10 +3,15 @@
 The analog chain (bank, integrator, core, comparator, bias) runs from switch phases that the
 bench drives. At settings 0 and 8, two frames with sensors 1 pF apart give the sampling step per
 pF at plate A, and the hold step gives Cint's share of NINT's capacitance; 16 packets give the
-packet step. Full scale is their ratio for 4 pF. One TRIM code for both settings is then taken
-from the trim law and the packets are run once more at that code. The frames' lines and the
-trimmed packet also place 5.0 pF at setting 0 and 31.0 pF at setting 8 in the code range."""
+packet step. Full scale is their ratio for 4 pF.
 
+TRIM is picked as the production test picks it, on the corner's process and passives at 27 C,
+1.2 V and 3.3 V: one code for both settings from the trim law, checked by running the packets
+once more at that code. The code is then held, and the frames and packets are run at the corner.
+The frames' lines and the held packet also place 5.0 pF at setting 0 and 31.0 pF at setting 8 in
+the code range."""
+
+import dataclasses
 import os
 import re
 import sys
@@ -36,8 +41,9 @@ QUIET_CYCLES = 16
 X_NODE = "x"
 CREF_NAME = "xcref"
 CINT_NAMES = ("xcint1", "xcint2", "xcint3", "xcint4")
-
-
+TESTER_TEMP = 27.0
+TESTER_VDD = 1.2
+TESTER_VDDH = 3.3
 
 
 @dataclass
@@ -451,6 +457,39 @@ def full_scale(per_pf, share, packet):
     return FULL_SCALE_PF * per_pf * share / packet
 
 
+def header_at(text, temp, vdd, vddh):
+    """A corner's header with its temperature and both supplies replaced; each must stand in it
+    exactly once."""
+    for pattern, value in ((r"^\.temp[ \t]+\S+[ \t]*$", f".temp {temp:g}"),
+                           (r"^\.param[ \t]+vdd[ \t]*=[ \t]*\S+[ \t]*$", f".param vdd={vdd:g}"),
+                           (r"^\.param[ \t]+vddh[ \t]*=[ \t]*\S+[ \t]*$", f".param vddh={vddh:g}")):
+        text, count = re.subn(pattern, value, text, flags=re.I | re.M)
+        if count != 1:
+            raise bench.BenchError(f"the header has {count} lines for {value.split('=')[0]}, "
+                                   "not one")
+    return text
+
+
+def tester_corner(corner):
+    """The corner's process and passives at the production test's temperature and supplies,
+    with a header and a folder of its own."""
+    folder = Path(corner.folder) / "tester"
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        text = Path(corner.header).read_text()
+    except OSError as error:
+        raise bench.BenchError(f"header unreadable: {error}") from None
+    header = folder / "header.spice"
+    header.write_text(header_at(text, TESTER_TEMP, TESTER_VDD, TESTER_VDDH))
+    return dataclasses.replace(corner, name=f"{corner.name}_tester", vdd=TESTER_VDD,
+                               vddh=TESTER_VDDH, temp=TESTER_TEMP, header=header, folder=folder)
+
+
+def at_tester_conditions(corner):
+    return (abs(corner.temp - TESTER_TEMP) < 1e-9 and abs(corner.vdd - TESTER_VDD) < 1e-9
+            and abs(corner.vddh - TESTER_VDDH) < 1e-9)
+
+
 def run(corner, name, trim, cycles, offset_pf, setting=PACKET_SETTING):
     _, names, _ = measure_lines(cycles)
     figures = bench.run_deck(deck(corner, trim, cycles, offset_pf, setting), corner.folder, name,
@@ -461,50 +500,82 @@ def run(corner, name, trim, cycles, offset_pf, setting=PACKET_SETTING):
     return figures
 
 
+def frame_jobs():
+    return [(f"s{setting}_{side}", 8, frame_sequence(), offset, setting)
+            for setting in SETTINGS
+            for side, offset in (("low", SENSOR_OFFSET_PF),
+                                 ("high", SENSOR_OFFSET_PF + SENSOR_STEP_PF))]
+
+
+def frame_pairs(frames):
+    return {setting: (frames[2 * index], frames[2 * index + 1])
+            for index, setting in enumerate(SETTINGS)}
+
+
 def main():
     corner = bench.corner_from_env()
+    tester = tester_corner(corner)
     nominal = not corner.seed
-    jobs = [("packets", 8, packet_sequence(), SENSOR_OFFSET_PF, PACKET_SETTING)]
-    for setting in SETTINGS:
-        jobs += [(f"s{setting}_low", 8, frame_sequence(), SENSOR_OFFSET_PF, setting),
-                 (f"s{setting}_high", 8, frame_sequence(), SENSOR_OFFSET_PF + SENSOR_STEP_PF,
-                  setting)]
-    # two workers: the packet run takes about as long as the four frames together
+    apart = not at_tester_conditions(corner)
+
+    def on(where):
+        return lambda job: run(where, *job)
+
+    # two workers: the packet run takes about as long as the four frames together. The corner's
+    # frames do not depend on TRIM, so they run beside the first runs at the tester.
     with bench.Pool(max_workers=2) as pool:
-        first, *frames = pool.map(lambda job: run(corner, *job), jobs)
-        frames = {setting: (frames[2 * index], frames[2 * index + 1])
-                  for index, setting in enumerate(SETTINGS)}
-        terms = {setting: sampling_terms(*frames[setting]) for setting in SETTINGS}
-        share = terms[PACKET_SETTING][1]
-        untrimmed = {setting: full_scale(terms[setting][0], share, packet_step(first))
-                     for setting in SETTINGS}
+        first_runs = pool.map(on(tester), [("packets", 8, packet_sequence(), SENSOR_OFFSET_PF)]
+                              + frame_jobs())
+        corner_runs = pool.map(on(corner), frame_jobs()) if apart else None
+        tester_first, *tester_frames = first_runs
+        tester_frames = frame_pairs(tester_frames)
+        tester_terms = {setting: sampling_terms(*tester_frames[setting]) for setting in SETTINGS}
+        tester_share = tester_terms[PACKET_SETTING][1]
+
+        def tester_scales(packets):
+            return {setting: full_scale(tester_terms[setting][0], tester_share,
+                                        packet_step(packets))
+                    for setting in SETTINGS}
+
+        untrimmed = tester_scales(tester_first)
         trim = pick_trim(*untrimmed.values())
 
-        # the idle run is left out of mismatch samples to keep their cost down
-        jobs = [("check", trim, packet_sequence(), SENSOR_OFFSET_PF)]
+        # the idle run and the corner's TRIM 8 packets are left out of mismatch samples to keep
+        # their cost down
+        later = []
         if nominal:
-            jobs.append(("idle", 8, idle_sequence(), SENSOR_OFFSET_PF))
-        second, *idle = pool.map(lambda job: run(corner, *job), jobs)
+            later.append((corner, ("idle", 8, idle_sequence(), SENSOR_OFFSET_PF)))
+            if apart:
+                later.append((corner, ("packets", 8, packet_sequence(), SENSOR_OFFSET_PF)))
+        tester_second, *later_runs = pool.map(
+            lambda item: run(item[0], *item[1]),
+            [(tester, ("check", trim, packet_sequence(), SENSOR_OFFSET_PF))] + later)
+        idle = later_runs[:1] if nominal else []
+        first = later_runs[1] if nominal and apart else tester_first
+        frames = frame_pairs(list(corner_runs)) if apart else tester_frames
 
-    def trimmed_scales(packets):
-        return {setting: full_scale(terms[setting][0], share, packet_step(packets))
-                for setting in SETTINGS}
+        tested = tester_scales(tester_second)
+        checks = 2
+        neighbour = next_trim(trim, worst_miss(tested.values()))
+        if neighbour is not None:
+            third = run(tester, "check_neighbour", neighbour, packet_sequence(), SENSOR_OFFSET_PF)
+            other = tester_scales(third)
+            checks = 3
+            if abs(worst_miss(other.values()) - TARGET_CODES) < abs(worst_miss(tested.values())
+                                                                    - TARGET_CODES):
+                trim, tester_second, tested = neighbour, third, other
 
-    trimmed = trimmed_scales(second)
-    checks = 2
-    neighbour = next_trim(trim, worst_miss(trimmed.values()))
-    if neighbour is not None:
-        third = run(corner, "check_neighbour", neighbour, packet_sequence(), SENSOR_OFFSET_PF)
-        other = trimmed_scales(third)
-        checks = 3
-        if abs(worst_miss(other.values()) - TARGET_CODES) < abs(worst_miss(trimmed.values())
-                                                                - TARGET_CODES):
-            trim, second, trimmed = neighbour, third, other
+        # TRIM held at the corner
+        second = (run(corner, "held", trim, packet_sequence(), SENSOR_OFFSET_PF) if apart
+                  else tester_second)
+
+    terms = {setting: sampling_terms(*frames[setting]) for setting in SETTINGS}
+    share = terms[PACKET_SETTING][1]
+    held = {setting: full_scale(terms[setting][0], share, packet_step(second))
+            for setting in SETTINGS}
 
     cref, cint = reference_caps(corner)
-    vx = x_end_volts(first)
-    vref = first["vref_end"]
-    error = packet_error_pct(packet_step(first), 8, cref, cint, share, vx)
+    vref = second["vref_end"]
     lines = {setting: frame_line(corner, setting, *frames[setting]) for setting in SETTINGS}
     cbtrim, low_margin, high_margin = code_range.range_margin(
         lines[code_range.LOW_SETTING], bench.cbase_pf(code_range.LOW_SETTING, corner.mim_factor),
@@ -512,29 +583,39 @@ def main():
         bench.cbase_pf(code_range.HIGH_SETTING, corner.mim_factor),
         share, packet_step(second), corner.vdd, vref)
 
-    print(f"cint_share = {share:.5f}")
-    print(f"packet_step_mv_trim8 = {packet_step(first) * 1e3:.5f}")
     for setting in SETTINGS:
-        print(f"s{setting}_frame_rise_mv_per_pf = {terms[setting][0] * 1e3:.5f}")
-        print(f"s{setting}_full_scale_trim8 = {untrimmed[setting]:.2f}")
-        print(f"sampling_error_pct = {sampling_error_pct(terms[setting][0], vref, cint):.3f}")
+        print(f"tester_s{setting}_full_scale_trim8 = {untrimmed[setting]:.2f}")
     print(f"trim_code = {trim}")
     print(f"trim_checks = {checks}")
-    print(f"packet_step_mv = {packet_step(second) * 1e3:.5f}")
     for setting in SETTINGS:
-        print(f"s{setting}_full_scale = {trimmed[setting]:.2f}")
-        print(f"full_scale = {trimmed[setting]:.2f}")
+        print(f"tester_s{setting}_full_scale = {tested[setting]:.2f}")
+    print(f"tester_packet_step_mv = {packet_step(tester_second) * 1e3:.5f}")
+    tester_x_end = x_end_volts(tester_second) - tester_second["vref_end"]
+    print(f"tester_x_end_mv = {tester_x_end * 1e3:.3f}")
+    print(f"cint_share = {share:.5f}")
+    for setting in SETTINGS:
+        print(f"s{setting}_frame_rise_mv_per_pf = {terms[setting][0] * 1e3:.5f}")
+        print(f"sampling_error_pct = {sampling_error_pct(terms[setting][0], vref, cint):.3f}")
+    print(f"packet_step_mv = {packet_step(second) * 1e3:.5f}")
+    print(f"held_x_end_mv = {(x_end_volts(second) - vref) * 1e3:.3f}")
+    for setting in SETTINGS:
+        print(f"s{setting}_full_scale = {held[setting]:.2f}")
+        print(f"full_scale = {held[setting]:.2f}")
     print(f"cbtrim_code = {cbtrim}")
     print(f"low_end_code = {low_margin:.1f}")
     print(f"high_end_margin_codes = {high_margin:.1f}")
     print(f"range_margin_codes = {min(low_margin, high_margin):.1f}")
-    print(f"x_end_mv = {(vx - vref) * 1e3:.3f}")
-    print(f"packet_error_pct = {error:.3f}")
-    if idle:
+    if nominal:
+        vx = x_end_volts(first)
+        print(f"packet_step_mv_trim8 = {packet_step(first) * 1e3:.5f}")
+        print(f"x_end_mv = {(vx - first['vref_end']) * 1e3:.3f}")
+        error = packet_error_pct(packet_step(first), 8, cref, cint, share, vx)
+        print(f"packet_error_pct = {error:.3f}")
         drift = (idle[0]["vn_quiet"] - idle[0]["vn_rest"]) / QUIET_CYCLES
         print(f"idle_drift_uv = {drift * 1e6:.3f}")
         print(f"idle_drift_pct = {idle_drift_pct(idle[0], packet_step(first)):.3f}")
-    runs = [first, second, *idle] + [figures for pair in frames.values() for figures in pair]
+    runs = ([tester_first, tester_second, second, first, *idle]
+            + [figures for pair in [*tester_frames.values(), *frames.values()] for figures in pair])
     print(f"most_attempts = {max(figures['attempts'] for figures in runs):.0f}")
 
 

@@ -372,3 +372,55 @@ def test_packet_runs_never_park_the_mirror():
     frame = discharge.waveforms(discharge.frame_sequence(), 1.2)
     assert frame["follow"] == "pwl(0 0)"
     assert frame["follow_b"].startswith(f"pwl(0 0 {discharge.START_US:.4f}u 0 ")
+
+
+FAST_HEADER = """* fast
+.lib /kit/cornerMOSlv.lib mos_ff
+.lib /kit/cornerCAP.lib cap_bcs
+.option seed=3 method=gear reltol=1e-4
+.temp 70
+.param vdd=1.32
+.param vddh=3.6
+"""
+
+
+def test_header_at_the_tester_keeps_process_and_seed():
+    text = discharge.header_at(FAST_HEADER, 27, 1.2, 3.3)
+    assert ".temp 27\n" in text and ".param vdd=1.2\n" in text and ".param vddh=3.3\n" in text
+    assert ".temp 70" not in text and "vdd=1.32" not in text and "vddh=3.6" not in text
+    assert "mos_ff" in text and "cap_bcs" in text and "seed=3" in text
+
+
+def test_header_at_refuses_a_missing_or_doubled_condition():
+    with pytest.raises(bench.BenchError):
+        discharge.header_at(FAST_HEADER.replace(".temp 70\n", ""), 27, 1.2, 3.3)
+    with pytest.raises(bench.BenchError):
+        discharge.header_at(FAST_HEADER + ".param vdd=1.08\n", 27, 1.2, 3.3)
+    with pytest.raises(bench.BenchError):
+        discharge.header_at(FAST_HEADER.replace(".param vddh=3.6\n", ""), 27, 1.2, 3.3)
+
+
+def test_tester_corner_moves_only_temperature_and_supplies(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(FAST_HEADER)
+    fast = bench.Corner("fast", 1.32, 3.6, 70, "bcs", header, tmp_path / "cells.spice",
+                        tmp_path / "run", seed="3")
+    tester = discharge.tester_corner(fast)
+    assert (tester.temp, tester.vdd, tester.vddh) == (27, 1.2, 3.3)
+    assert (tester.cap, tester.seed, tester.netlist) == ("bcs", "3", fast.netlist)
+    assert tester.folder != fast.folder and tester.header != fast.header
+    assert ".temp 27" in Path(tester.header).read_text()
+    assert header.read_text() == FAST_HEADER
+    assert discharge.at_tester_conditions(tester)
+    assert not discharge.at_tester_conditions(fast)
+    with pytest.raises(bench.BenchError):
+        discharge.tester_corner(bench.Corner("fast", 1.32, 3.6, 70, "bcs", tmp_path / "none",
+                                             header, tmp_path / "run"))
+
+
+def test_tester_conditions_need_all_three():
+    tt = bench.Corner("tt", 1.2, 3.3, 27, "typ", "h", "n", "f")
+    assert discharge.at_tester_conditions(tt)
+    for changed in ({"temp": 70}, {"vdd": 1.32}, {"vddh": 3.0}):
+        corner = bench.Corner(**{**tt.__dict__, **changed})
+        assert not discharge.at_tester_conditions(corner)
