@@ -44,6 +44,11 @@ CINT_NAMES = ("xcint1", "xcint2", "xcint3", "xcint4")
 TESTER_TEMP = 27.0
 TESTER_VDD = 1.2
 TESTER_VDDH = 3.3
+# Sparse 1.3, not KLU: with the comparator unstrobed, KLU's solutions at the ff corners carried a
+# few microvolts of step-to-step noise on NINT and plate A on the extraction of the present
+# layout, which held the time step near 25 ns and made a packet run thirty times as long
+# (doc/notes/bench-discharge-klu.rst)
+DECK_OPTIONS = ".options method=gear reltol=1e-3"
 
 
 @dataclass
@@ -187,7 +192,7 @@ def deck(corner, trim, cycles, offset_pf, setting):
     lines = [f"discharge chain setting {setting} trim {trim}",
              f".include {corner.header}",
              f".include {corner.netlist}",
-             bench.DECK_OPTIONS,
+             DECK_OPTIONS,
              "",
              "* supplies ramped from zero, with the board and package decoupling",
              f"vvdd vdd_source 0 {bench.ramp(vdd)}",

@@ -407,3 +407,9 @@ layout had landed.
        does not count as a caught fault.
      - ``faults`` check of ``signoff/cdc.toml`` (caught in the CI run on commit db0cea6,
        overlap -0.77 to -0.62 pF); doc/notes/model-bench-fault-figure.rst.
+   * - D4
+     - A part trimmed at 27 C read 5% low at ff, 70 C.
+     - serious
+     - Sinks held out of triode by one hv cascode diode; 45 nA tail
+       (doc/notes/cdc_ota-normal-cascode-bias.rst).
+     - ``full_scale``, TRIM held from 27 C; two fast values still low.

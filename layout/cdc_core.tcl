@@ -34,12 +34,12 @@ proc mos {name type w l nf d g s} {
 mos mp_dnorm sg13_lv_pmos 2 2 1 IBN_OTA IBN_OTA VDD
 mos mp_dboost sg13_lv_pmos 2 1 2 IBN_BST IBN_BST VDD
 mos mp_boost_off sg13_lv_pmos 0.3 0.13 1 IBN_BST BOOST VDD
-mos mp_tail sg13_lv_pmos 2 2 3 TAIL IBN_OTA VDD
+mos mp_tail sg13_lv_pmos 3 2 3 TAIL IBN_OTA VDD
 mos mp_tail_boost sg13_lv_pmos 2 1 32 TAIL IBN_BST VDD
-mos mp_feedn sg13_lv_pmos 2 8 1 VBN IBN_OTA VDD
+mos mp_feedn sg13_lv_pmos 3 8 1 VBN IBN_OTA VDD
 mos mp_feedn_boost sg13_lv_pmos 5.6 1 1 VBN IBN_BST VDD
-mos mp_feedc sg13_lv_pmos 2 8 1 VCN IBN_OTA VDD
-mos mp_feedr sg13_lv_pmos 4 1 1 VCN IBN_BST VDD
+mos mp_feedc sg13_lv_pmos 3 8 1 VCN IBN_OTA VDD
+mos mp_feedr sg13_lv_pmos 3.6 1 1 VCN IBN_BST VDD
 mos mp_vcp sg13_lv_pmos 0.3 8 1 VCP VCP VDD
 mos mp_out_fg sg13_lv_pmos 0.3 0.13 1 OUTA FOLLOW_B FG
 
@@ -55,8 +55,7 @@ mos mn_sinkr sg13_lv_nmos 2 2 16 FOLDR VBN VSS
 mos mn_bsink sg13_lv_nmos 2 2 2 VBN VBN VSS
 mos mn_rep sg13_lv_nmos 1.6 2 2 VCNS VBN VSS
 mos mn_repsw sg13_lv_nmos 1 0.13 1 VCNR BOOST VCNS
-mos mn_vcn_low sg13_lv_nmos 0.3 3 1 VCNM VCNM VSS
-mos mn_vcp sg13_lv_nmos 0.3 3 1 VCP VCNM VSS
+mos mn_vcp_boost sg13_lv_nmos 0.3 3.6 1 VCP VBN VSS
 mos mn_inm_x sg13_lv_nmos 0.3 0.13 1 INM XLINK X
 mos mn_out_fg sg13_lv_nmos 0.3 0.13 1 OUTA FOLLOW FG
 mos mn_x_preset sg13_lv_nmos 0.3 0.13 1 X FOLLOW_B VREF
@@ -65,7 +64,8 @@ mos mn_follower sg13_lv_nmos 0.5 2 1 FD FG X
 # hv nmos
 mos mn_casl sg13_hv_nmos 2 2 20 DIOL VCN FOLDL
 mos mn_casr sg13_hv_nmos 2 2 20 OUTA VCN FOLDR
-mos mn_vcn sg13_hv_nmos 2 2 6 VCN VCN VCNM
+mos mn_vcn sg13_hv_nmos 0.3 12 1 VCN VCN VSS
+mos mn_vcp sg13_hv_nmos 0.3 12 1 VCP VCN VSS
 mos mn_vcnb sg13_hv_nmos 4 2 1 VCN VCN VCNR
 mos mn_fg_off sg13_hv_nmos 0.3 0.45 1 FG FOLLOW_B VSS
 mos mn_drain_cas sg13_hv_nmos 1 0.5 1 MIN VDD FD
@@ -160,10 +160,10 @@ for {set r -1} {$r <= $core_rows} {incr r} {
 # rows from the bottom: kind, bulk net, gap between devices, devices
 set rows [list [list hvp VDDH 1.0 $mirror_row]]
 foreach row $array_rows {lappend rows [list hvp VDDH -0.34 $row]}
-lappend rows [list lvn VSS 0.8 {mn_sinkl mn_sinkr mn_bsink mn_rep mn_repsw mn_vcn_low mn_vcp}]
+lappend rows [list lvn VSS 0.8 {mn_sinkl mn_sinkr mn_bsink mn_rep mn_repsw mn_vcp_boost}]
 
 # the drain cascode sits low, near the mirror, which makes MIN short and FD long
-lappend rows [list hvn VSS 1.0 {mn_drain_cas mn_vcnb mn_vcn mn_casl mn_casr}]
+lappend rows [list hvn VSS 1.0 {mn_drain_cas mn_vcnb mn_vcn mn_vcp mn_casl mn_casr}]
 lappend rows [list lvp TAIL 0.4 $pair_row]
 lappend rows [list lvp VDD 0.8 {mp_tail_boost mp_tail mp_dnorm mp_dboost mp_boost_off mp_feedn mp_feedn_boost mp_feedc mp_feedr mp_vcp}]
 lappend rows [list lvp VDD 0.8 {mp_out_fg mp_casr mp_casl mp_loadl mp_loadr}]
