@@ -32,7 +32,7 @@ Nine base settings (Cb = 5 + 2.75 s pF, s = 0 to 8) each span 4 pF, and neighbou
    * - Power at typical, converting continuously
      - see the table of rows (limit 0.6 uW)
    * - Area
-     - cdc_core 130.9 x 208.7 um drawn; the bank, integrator and logic are not drawn yet
+     - cdc_core 142.7 x 207.9 um drawn; the bank, integrator and logic are not drawn yet
 
 Pins
 ----
@@ -95,11 +95,12 @@ and takes effect at the next frame.
 Trim
 ----
 
-Each part is trimmed once at test, at one temperature, with ``cdc-trim`` (``doc/trim.rst``):
-codes read at two known capacitances in every setting at CBTRIM 32 and TRIM 8 give CBTRIM (31.0
-pF at setting 8 near code 520, 5.0 pF at setting 0 at code 0 or more), then TRIM (128
-codes/pF), and a second pass at those pins gives the gain and offset of each setting, which the
-host applies to every code.
+Each part is trimmed once at test, at 27 C with VDD at 1.2 V and VDDH at 3.3 V, with
+``cdc-trim`` (``doc/trim.rst``): codes read at two known capacitances in every setting at
+CBTRIM 32 and TRIM 8 give CBTRIM (31.0 pF at setting 8 near code 520, 5.0 pF at setting 0 at
+code 0 or more), then TRIM (128 codes/pF), and a second pass at those pins gives the gain and
+offset of each setting, which the host applies to every code. The pins are then held over
+temperature and supply.
 
 Performance
 -----------
@@ -110,11 +111,11 @@ other blocks from their schematics with cdc_core from its layout). Corners: tt (
 27 C), slow (ss, 1.08 V, 3.0 V, 0 C, MIM and resistors wcs), fast (ff, 1.32 V, 3.6 V, 70 C,
 MIM and resistors bcs).
 
-Every figure below comes from the CI run on commit db0cea6 (``.ci/run`` on a fresh clone,
-57.0 minutes on 8 cores), which ended SIGNOFF OPEN: packet_error alone missed, and it stands in
-``signoff/pending`` with its three recorded attempts. core.toml ended SIGNOFF PASS in the same
-run, and every planted fault was caught. The plots below come from the same run's model bench at
-tt (``doc/plot_datasheet.py``).
+Every figure below comes from the CI run on commit 75e2980 (``.ci/run`` on a fresh clone,
+60.9 minutes on 8 cores), which ended SIGNOFF OPEN: packet_error and full_scale at fast missed,
+and both stand in ``signoff/pending`` with their recorded attempts. core.toml ended SIGNOFF PASS
+in the same run, and every planted fault was caught. The plots below come from the same run's
+model bench at tt (``doc/plot_datasheet.py``).
 
 .. list-table::
    :header-rows: 1
@@ -128,73 +129,74 @@ tt (``doc/plot_datasheet.py``).
      - Source
    * - convert_typ, code at Cb + 1 pF (conversion)
      - 96 to 160
-     - 136
+     - 139
      - row at tt only (127)
-     - row at tt only (141)
+     - row at tt only (149)
      - extracted
    * - code_step, Cb + 0.5 to + 1.5 pF (conversion)
      - 96 to 160
-     - 115
-     - 103
-     - 119
+     - 117
+     - 105
+     - 125
      - extracted
    * - monotonic, least step (conversion)
      - at least 1
-     - 57
-     - 51
      - 58
+     - 52
+     - 61
      - extracted
-   * - full_scale after the mirror trim, 40 samples (discharge)
+   * - full_scale after the mirror trim, TRIM picked at 27 C, 1.2 V and 3.3 V and held, 40
+       samples (discharge)
      - 496.64 to 527.36
-     - 499.8 to 521.4
-     - 500.9 to 526.1
-     - 501.9 to 523.3
+     - 502.7 to 522.8
+     - 497.4 to 522.1
+     - **494.7** to 521.9
      - extracted
    * - inl after two-point trim (model)
      - at most 25 fF
-     - 5.73
+     - 6.39
      - 7.06
-     - 5.81
+     - 6.19
      - model
    * - overlap of settings after trim (model)
      - at least 0.4 pF
-     - 1.568
-     - 1.836
-     - 1.486
+     - 1.484
+     - 1.824
+     - 1.472
      - model
    * - resolution at 31 pF, 70 C (model, .noise estimate)
      - at most 10 fF
-     - 4.27
-     - 4.37
-     - 4.65
+     - 4.63
+     - 4.78
+     - 4.50
      - model
    * - agreement with transistors at Cb + 1 pF (model)
      - at most 4 codes
-     - 0 (138 against 138)
-     - 0 (128, 128)
-     - 1 (142, 141)
+     - 1 (141 against 140)
+     - 1 (128, 129)
+     - 1 (151, 152)
      - model against extracted
-   * - pm_integrating (ota_pm)
+   * - pm_integrating, PS2 half of the sample cycle only (ota_pm)
      - at least 55 deg
      - 90.0
      - 89.9
-     - 94.6
+     - 91.4
      - extracted
    * - pm_discharge (ota_pm)
      - at least 55 deg
-     - 65.0
-     - 68.4
-     - 77.7
+     - 60.4
+     - 59.8
+     - 71.5
      - extracted
    * - startup, worse ramp order (startup)
      - at most 100 us
      - 2.85
-     - 8.45
-     - 2.13
+     - 8.44
+     - 2.15
      - schematic
    * - power, both supplies and the controller (power)
      - at most 0.6 uW
-     - 0.444
+     - 0.473
      - row at tt only
      - row at tt only
      - extracted, routed controller
@@ -218,33 +220,33 @@ tt (``doc/plot_datasheet.py``).
      - routed
    * - below_range / nint_below_range (conversion)
      - 0 / at most 1.45 V
-     - 0 / 1.25
+     - 0 / 1.19
      - 0 / 1.13
      - 0 / 1.37
      - extracted
    * - packet_error (discharge)
      - within 3%
-     - **3.99**
-     - **3.97**
-     - **4.03**
+     - **4.05**
+     - **4.11**
+     - **3.63**
      - extracted
    * - sampling_error, worst of settings 0 and 8 (discharge)
      - within 1%
-     - -0.29
-     - -0.56
-     - -0.82
+     - -0.32
+     - -0.34
+     - -0.81
      - extracted
    * - idle_drift (discharge)
      - at most 2%
-     - 0.073
+     - 0.074
      - 0
-     - 0.139
+     - 0.149
      - extracted
    * - range_margin, least of 40 samples (discharge)
      - at least 0 codes
-     - 9.3
-     - 11.3
-     - 4.6
+     - 7.8
+     - 10.5
+     - 5.1
      - extracted
    * - comparator offset / decisions / energy / kickback (comparator)
      - 2 mV / 0 / 100 fJ / 0.5 fC
@@ -271,5 +273,5 @@ the least and the greatest of 40 mismatch samples.
 
 .. figure:: cdc_core_layout.png
 
-   Layout of cdc_core (130.9 x 208.7 um): the OTA with its input pair in common centroid, the
+   Layout of cdc_core (142.7 x 207.9 um): the OTA with its input pair in common centroid, the
    follower, Cref with its shield and the mirror array with dummies.

@@ -39,43 +39,50 @@ transistor deck through ngspice's d_cosim.
 
 The datasheet (`doc/datasheet.rst`) holds every row of the specification at each corner with its
 source (model, schematic or extracted) and its plots. The table below is the CI run on commit
-db0cea6 (`.ci/run` on a fresh clone, ../shared beside it, empty HOME, 8 cores); the one row
-that it left unmet stands in `signoff/pending` with its figures and the attempts made.
+75e2980 (`.ci/run` on a fresh clone, ../shared beside it, empty HOME, 8 cores); the two rows
+that it left unmet stand in `signoff/pending` with their figures and the attempts made.
 
 | Row (bench) | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| convert_typ, code at Cbase + 1 pF (conversion) | 96 to 160 | 136 | 127 (row at tt only) | 141 (row at tt only) |
-| code_step, + 0.5 to + 1.5 pF (conversion) | 96 to 160 | 115 | 103 | 119 |
-| monotonic, least step (conversion) | at least 1 | 57 | 51 | 58 |
-| full_scale after the mirror trim, 40 samples (discharge) | 496.64 to 527.36 | 499.8 to 521.4 | 500.9 to 526.1 | 501.9 to 523.3 |
-| inl / overlap (model) | 25 fF / 0.4 pF | 5.73 / 1.568 | 7.06 / 1.836 | 5.81 / 1.486 |
-| resolution at 31 pF, 70 C (model, .noise estimate) | at most 10 fF | 4.27 | 4.37 | 4.65 |
-| agreement at Cbase + 1 pF (model against transistors) | at most 4 codes | 0 (138, 138) | 0 (128, 128) | 1 (142, 141) |
-| power (power) | at most 0.6 uW | 0.444 | row at tt only | row at tt only |
+| convert_typ, code at Cbase + 1 pF (conversion) | 96 to 160 | 139 | 127 (row at tt only) | 149 (row at tt only) |
+| code_step, + 0.5 to + 1.5 pF (conversion) | 96 to 160 | 117 | 105 | 125 |
+| monotonic, least step (conversion) | at least 1 | 58 | 52 | 61 |
+| full_scale after the mirror trim, TRIM picked at 27 C, 1.2 V and 3.3 V and held, 40 samples (discharge) | 496.64 to 527.36 | 502.7 to 522.8 | 497.4 to 522.1 | **494.7** to 521.9 |
+| inl / overlap (model) | 25 fF / 0.4 pF | 6.39 / 1.484 | 7.06 / 1.824 | 6.19 / 1.472 |
+| resolution at 31 pF, 70 C (model, .noise estimate) | at most 10 fF | 4.63 | 4.78 | 4.50 |
+| agreement at Cbase + 1 pF (model against transistors) | at most 4 codes | 1 (141 against 140) | 1 (128 against 129) | 1 (151 against 152) |
+| power (power) | at most 0.6 uW | 0.473 | row at tt only | row at tt only |
 | supply_shift, stretch (supply) | at most 3 codes | 0 | row at tt only | row at tt only |
-| packet_error (discharge) | within 3% | **3.99** | **3.97** | **4.03** |
-| sampling_error, worst of settings 0 and 8 (discharge) | within 1% | -0.29 | -0.56 | -0.82 |
-| range_margin, least of 40 samples (discharge) | at least 0 | 9.3 | 11.3 | 4.6 |
-| below_range / NINT peak below range (conversion) | 0 / 1.45 V | 0 / 1.25 | 0 / 1.13 | 0 / 1.37 |
-| idle_drift (discharge) | at most 2% | 0.073 | 0 | 0.139 |
+| packet_error (discharge) | within 3% | **4.05** | **4.11** | **3.63** |
+| sampling_error, worst of settings 0 and 8 (discharge) | within 1% | -0.32 | -0.34 | -0.81 |
+| range_margin, least of 40 samples (discharge) | at least 0 | 7.8 | 10.5 | 5.1 |
+| below_range / NINT peak below range (conversion) | 0 / 1.45 V | 0 / 1.19 | 0 / 1.13 | 0 / 1.37 |
+| idle_drift (discharge) | at most 2% | 0.074 | 0 | 0.149 |
 
-The other rows were met at every corner: pm_integrating and pm_discharge (65.0 deg at worst),
-startup (8.45 us at slow), the comparator's rows, logic_bench, logic_reset and the flow (setup
-slack 98.35 ns, hold slack 0.126 ns, no violation). All three planted faults of cdc.toml were caught: count_one_short by logic_bench (72 failed checks), startup_injector_off by startup (174.45 us at slow) and cbase_unit_second_plate by overlap (-0.77 to -0.62 pF). The layout fault of core.toml was caught by LVS, core.toml ended SIGNOFF PASS, and cdc.toml SIGNOFF OPEN with packet_error its one open row. Figures in bold miss their limit.
+The other rows were met at every corner: pm_integrating (89.9 deg at worst, in the PS2 half of a
+sample cycle only, since ota_pm does not yet open the loop in PS1), pm_discharge (59.8 deg at
+slow), startup (8.44 us at slow), the comparator's rows, logic_bench, logic_reset and the flow
+(setup slack 98.35 ns, hold slack 0.126 ns, no violation). All three planted faults of cdc.toml
+were caught: count_one_short by logic_bench (72 failed checks), startup_injector_off by startup
+(174.35 us at slow) and cbase_unit_second_plate by overlap (-0.85 to -0.52 pF). The layout fault
+of core.toml was caught by LVS, core.toml ended SIGNOFF PASS, and cdc.toml SIGNOFF OPEN with
+full_scale (two fast values) and packet_error its open rows. Figures in bold miss their limit.
 Every figure comes from the extracted cdc_core with the other blocks from their schematics,
-except the model rows. A sensor at the base of setting 8 read 22, 23 and 20 codes at tt, slow
-and fast, where the conversions at + 0.5 and + 1.5 pF extrapolate to 21.5, 23.5 and 20.5.
+except the model rows. A sensor at the base of setting 8 read 22, 22 and 21 codes at tt, slow
+and fast, where the conversions at + 0.5 and + 1.5 pF extrapolate to 21.5, 21.5 and 25.5; the
+difference at fast was not traced.
 
-Two changes of this build met full_scale at every corner, where the run on commit 8b2fac6 left
-four fast samples and one slow sample outside: every output finger of the mirror now drains into
-one shared cascode node, so that every TRIM code settles within 16 packets
-(doc/notes/cdc_mirror-shared-cascode.rst), and the OTA's boost comes from a mirror of larger
-units, whose mismatch had halved the boost in one slow sample
-(doc/notes/cdc_bias-boost-mirror-mismatch.rst).
+The discharge bench trims as the production test does: it picks each sample's TRIM on the
+corner's process and passives at 27 C, 1.2 V and 3.3 V and holds it at the corner. A part
+trimmed that way read 5% low at the fast corner until the OTA's normal cascode gate came from a
+single hv diode, which keeps the folding sinks out of triode when fast and hot, and its normal
+tail rose from 30 to 45 nA, which halves the follower loop's overshoot after each packet. In
+the 40 fast samples 2 of the 80 values still read low, because that overshoot grows from 27 to
+70 C (doc/notes/cdc_ota-normal-cascode-bias.rst).
 
-cdc_core is drawn (`layout/cdc_core.tcl`, 130.9 x 208.7 um, picture in `doc/cdc_core_layout.png`)
+cdc_core is drawn (`layout/cdc_core.tcl`, 142.7 x 207.9 um, picture in `doc/cdc_core_layout.png`)
 and `signoff run signoff/core.toml` passes: zero DRC errors in the kit's KLayout deck, an LVS
-match, 871 fF of extracted wiring, row core_pm_discharge at 62.1, 65.4 and 75.1 deg at tt, slow
+match, 870 fF of extracted wiring, row core_pm_discharge at 57.8, 57.3 and 68.2 deg at tt, slow
 and fast (at least 55), and the planted layout fault caught by LVS. The whole-converter benches
 simulate `build/layout/cdc_core.sim.spice`, Magic's flat extraction of the same layout with the
 parallel unit devices merged and the shorted dummies dropped (`layout/reduce_netlist.py`,
@@ -88,7 +95,8 @@ because the pad's diodes stop ngspice in long transients (doc/notes/cdc_cbase-pa
 On the extraction the packet is about 4% larger than k Cref V_X, because CREF carries 2.65 fF
 beside Cref, most of it from the MIM's own top plate (doc/notes/cdc_core-layout-cref.rst). The
 whole-converter decks add breakpoints every 20 ns through the first 300 ns of each PHI1, so that
-the comparator decides at the crossing (doc/notes/bench-comparator-timestep.rst). Figures of
+the comparator decides at the crossing (doc/notes/bench-comparator-timestep.rst). The discharge
+bench runs ngspice's Sparse 1.3 solver, the other decks KLU (doc/notes/bench-discharge-klu.rst). Figures of
 earlier builds are in the notes under `doc/notes/` that describe each change.
 
 ## Controller
@@ -96,7 +104,7 @@ earlier builds are in the notes under `doc/notes/` that describe each change.
 cdc_ctrl has two benches of its own, both without corners. The logic bench (`benches/logic.py`
 around `benches/logic_tb.sv`) runs the controller in Icarus with the real-number model
 `model/cdc_model.sv` at `model/params_tt.txt` and noise seed 1, 69 frames back to back. Two
-frames at setting 4 first set TRIM by the trim law (TRIM 4 at typical), and CBTRIM stays at 32.
+frames at setting 4 first set TRIM by the trim law (TRIM 5 at typical), and CBTRIM stays at 32.
 Each frame's code is then held to 128 (Cs - Cb) + 16 codes within 16 codes plus 2% of the count,
 to the number of packets that reached NINT exactly, and to a DONE edge exactly code + 6 cycles
 after the samples start. The frames cover every setting at five sensors (codes must rise with the
@@ -121,28 +129,27 @@ at the slow (1.08 V, 125 C) and once at the fast (1.32 V, -40 C) Liberty corner,
 | all | 5% derate, early and late, on cells and nets | |
 
 The figures below come from `signoff sim signoff/cdc.toml logic` and `... flow` (no corners,
-model in Icarus at the `model/params_tt.txt` of commit db0cea6, and the routed netlist); the
+model in Icarus at the `model/params_tt.txt` that the model bench wrote in the CI run on commit
+75e2980, and the routed netlist); the
 flow figures are also those of the CI run on commit 0f8039a.
 
 | Row (bench) | Limit | Figure |
 |---|---|---|
-| logic_bench, failed checks (logic) | at most 0 | 0 of 575 |
+| logic_bench, failed checks (logic) | at most 0 | 0 of 578 |
 | logic_reset, outputs unknown after reset (logic) | at most 0 | 0 |
 | flow_setup, worst setup slack (flow) | at least 0 ns | 98.35 (slow 98.35, fast 99.31) |
 | flow_hold, worst hold slack (flow) | at least 0 ns | 0.126 (slow 0.278, fast 0.126) |
 | flow_violations, routing DRC and antenna (flow) | at most 0 | 0 |
 
 The worst setup slack is the bound on RST_N; the registers' own paths have over 140 ns to spare.
-At typical the codes lie 7 to 16 above the line, because the model's pedestal is about 24 codes.
+At typical the codes lie 7 to 11 above the line, because the model's pedestal is about 25 codes.
 The planted fault `tests/faults/ctrl_count_one_short.patch` ends the frame one cycle early, and
 the logic bench fails 72 of its checks with it.
 
 The routed controller draws 0.169 uW in a frame that stops at code 515 (OpenSTA at typical with
 the extracted parasitics), against 0.126 uW on the Yosys-mapped netlist, because of the clock
 tree, the hold buffers and the port buffers (doc/notes/cdc_ctrl-clock-tree-power.rst). The power
-bench now adds this figure. Its one run on the extracted core stopped before a figure, because
-the short conversion stopped at code 52, after the start of the parked window that the bench
-placed for code 48.
+bench adds this figure: 0.473 uW in all, 0.303 uW of it analog, in the CI run on commit 75e2980.
 
 ## Tools
 
@@ -195,14 +202,16 @@ Eight ngspice runs side by side each took 1.5 times as long as one alone.
 | logic (no corners) | 8 s | 8 s |
 | ota_pm, startup, comparator (each, one corner) | under 1 min | |
 
-The CI run on commit db0cea6 took 57.0 minutes of wall time and 320 CPU-minutes (`time`
-around `.ci/run`): about 1 minute for core.toml, 43 minutes for the rows of cdc.toml and 13
+The CI run on commit 75e2980 took 60.9 minutes of wall time and 341 CPU-minutes (`time`
+around `.ci/run`): about 1 minute for core.toml, 46.6 minutes for the rows of cdc.toml and 13.5
 minutes for its three faults, most of that the model bench with its transistor conversion at
-each corner under the bank fault. Five conversions of the conversion bench stopped on a time
-step and ran through on a later attempt, the fast one at Cbase + 1.5 pF on its fourth. The same
-cdc.toml on commit 8b2fac6, with 32 warm-up packets and without the model fault, took 45.0
-minutes and 289 CPU-minutes on this machine. The CI run on commit 1433a2d had taken 95.2
-minutes; the cause of that difference was not traced.
+each corner under the bank fault. No conversion stopped on a time step in that run. The
+discharge bench now runs its frames and packets both at the tester's conditions and at the
+corner (at slow and fast), and its 41 runs a corner took 59, 86 and 65 minutes at tt, slow and
+fast, added up over the runs, each of two ngspice processes with the rest of CI beside them.
+The figures in the table above predate that change. The CI run on commit db0cea6 had taken
+57.0 minutes and 320 CPU-minutes, and the one on commit 1433a2d 95.2 minutes; the cause of the
+latter difference was not traced.
 
 ## Layout of the project
 
