@@ -28,7 +28,7 @@ Xmp_loadl LOADL DIOL VDD VDD sg13_lv_pmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.
 Xmp_loadr LOADR DIOL VDD VDD sg13_lv_pmos w=20u l=1u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 
 * bias feeds
-Xmp_feedn VBN IBN_OTA VDD VDD sg13_lv_pmos w=3u l=8u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+Xmp_feedn VBN IBN_OTA VDD VDD sg13_lv_pmos w=4.5u l=8u as=1.53p ad=1.53p ps=9.68u pd=9.68u  $ sinks at 2.4 times an input device at tt, so the folded branches keep their poles above the crossover
 Xmp_feedn_boost VBN IBN_BST VDD VDD sg13_lv_pmos w=5.6u l=1u as=1.9p ad=1.9p ps=11.88u pd=11.88u  $ sinks at 11.2 boost units, 3.2 above the input pair
 Xmp_feedc VCN IBN_OTA VDD VDD sg13_lv_pmos w=3u l=8u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 

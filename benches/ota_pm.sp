@@ -1,6 +1,6 @@
 OTA loop phase margin in the integrating and discharge configurations
 
-.param boost=1 xsink=20n
+.param boost=1 phi1=0 xsink=20n
 
 vdd vdd 0 {vdd}
 vddh vddh 0 {vddh}
@@ -15,7 +15,10 @@ rboost boost_s boost 1k
 rboostb boost_bs boost_b 1k
 rinteg high_s integ 1k
 rhold high_s hold_b 1k
-rps2 high_s ps2 1k
+vps1 ps1_s 0 {phi1*vdd}
+vps2 ps2_s 0 {(1-phi1)*vdd}
+rps1 ps1_s ps1 1k
+rps2 ps2_s ps2 1k
 rfollowb high_s follow_b 1k
 rsel3 high_s sel3 1k
 rcbt5 high_s cbt5 1k
@@ -26,11 +29,12 @@ rpd2 high_s pd2 1k
 rboostoff 0 boost_off 1k
 rboostoffb high_s boost_off_b 1k
 
-* integrating: setting 8, sensor 31 pF with its series resistance, sample phase 2 with boost
+* integrating: setting 8, sensor 31 pF with its series resistance; sample phase 2 with and without
+* boost, then phase 1 with the sensor and bank off NINT and the boost off
 rsensor cs sensor 1k
 csensor sensor 0 31p
 xbias vdd vddh 0 boost boost_b ibn_ota ibn_bst ibn_cas cdc_bias
-xcbase vdd 0 vref cs nint 0 ps2 0 0 0 sel3 0 0 0 0 0 cbt5 cdc_cbase
+xcbase vdd 0 vref cs nint ps1 ps2 0 0 0 sel3 0 0 0 0 0 cbt5 cdc_cbase
 xintegrator vdd 0 vref nint inm loop platea 0 0 integ 0 hold_b cdc_integrator
 xcomparator vdd 0 nint platea 0 comp cdc_comparator
 xlevels vdd vddh 0 0 follow_b 0 0 0 trim3 follow_h trh0 trh1 trh2 trh3 trl0 trl1 trl2 trl3
@@ -77,7 +81,7 @@ let missing = 0
 let pm_integrating = 1e3
 let pm_discharge = 1e3
 let k = 0
-while k < 5
+while k < 6
   if k = 0
     set tag = integrating_boost
     set probe = vprobe
@@ -90,6 +94,10 @@ while k < 5
     set tag = integrating_normal
   end
   if k = 2
+    alterparam phi1=1
+    set tag = integrating_phi1
+  end
+  if k = 3
     alterparam xsink=10n
     set tag = discharge_10na
     set probe = vprobe2
@@ -97,11 +105,11 @@ while k < 5
     set out = x2
     set in = inm2
   end
-  if k = 3
+  if k = 4
     alterparam xsink=20n
     set tag = discharge_20na
   end
-  if k = 4
+  if k = 5
     alterparam xsink=40n
     set tag = discharge_40na
   end
@@ -135,7 +143,7 @@ while k < 5
     let ugf_khz = ugf/1e3
     echo "pm_$tag = $&pm"
     echo "ugf_khz_$tag = $&ugf_khz"
-    if k < 2
+    if k < 3
       if pm < pm_integrating
         let pm_integrating = pm
       end

@@ -3,12 +3,13 @@ Crossed corners
 
 The rows are judged at tt, slow and fast, which move process, supplies, temperature and the
 passives together. Each block's shortest bench was also run once at the corners where they
-cross, from the configuration `crossings/crossings.toml`, which CI never runs. Every figure is
-from the schematic, one run each, made by
+cross, from the configuration `crossings/crossings.toml`, which CI never runs, by
 
     signoff sim crossings/crossings.toml BENCH --corner CORNER
 
-on the commit that adds this page (`crossings/run.sh`, or `make crossings`, runs them all).
+one run each (`crossings/run.sh`, or `make crossings`, runs them all). The OTA's margins below
+come from the extraction of the present layout; the other figures come from the schematic of
+earlier builds, as each section says.
 
 .. list-table:: Crossed corners
    :header-rows: 1
@@ -44,40 +45,78 @@ on the commit that adds this page (`crossings/run.sh`, or `make crossings`, runs
      - 70 C
      - wcs
 
-Results
--------
+OTA phase margins
+-----------------
+
+ota_pm on the extracted cdc_core with the other blocks from their schematics, in degrees (at
+least 55). PS2 is the integrating loop at setting 8 with the boost on, PHI1 the integrating loop
+with the sensor and bank off NINT and the boost off, and the discharge loop is given at 10, 20
+and 40 nA drawn from X.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - pm_integrating / pm_discharge (deg, at least 55)
+     - PS2
+     - PHI1
+     - Discharge 10 / 20 / 40 nA
+   * - ss_hot
+     - 133.9
+     - 66.9
+     - not measured
+   * - ff_hot_low
+     - 99.6
+     - 74.3
+     - 73.5 / 74.6 / 76.5
+   * - ff_cold
+     - 93.0
+     - 64.2
+     - 66.0 / 68.0 / 72.2
+   * - ss_passives_bcs
+     - 123.0
+     - 60.5
+     - 63.6 / 66.4 / 72.3
+   * - ff_passives_wcs
+     - 92.4
+     - 77.4
+     - 79.9 / 79.5 / 81.2
+
+Every margin measured is met. At ss_hot the operating point of every ota_pm analysis needs
+ngspice's transient operating point, and the run reached signoff's 30-minute limit before the
+discharge cases; the bench's limit is now 120 minutes. The lowest margins are the PHI1 loop
+at ss_passives_bcs and ff_cold, where the bcs resistors raise the bias current and the cold
+transistors the transconductance, so the crossover is at its highest. ff at 0 C with 1.32 V and 3.6 V (ff_cold) is also judged in CI by
+the rows pm_integrating_cold and pm_discharge_cold of `signoff/cdc.toml`.
+
+Start-up and comparator
+-----------------------
+
+These ran on the schematic of the build that added this page (commit 6092bcd).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
      - startup (us, at most 100)
      - comparator offset (mV) / wrong decisions / energy (fJ) / kickback (fC)
    * - ss_hot
-     - 90.9 / 75.0
      - 3.53
      - 0.12 / 0 / 51.9 / -0.013
    * - ff_hot_low
-     - 94.1 / 77.8
      - 2.05
      - 0.02 / 0 / 60.1 / -0.025
    * - ff_cold
-     - 90.4 / 61.2
      - 2.65
      - 0.03 / 0 / 84.8 / -0.016
    * - ss_passives_bcs
-     - 90.0 / 59.5
      - 1.86
      - 0.01 / 0 / 46.2 / -0.010
    * - ff_passives_wcs
-     - 92.5 / 91.7
      - 4.65
      - 0.13 / 0 / 98.3 / -0.012
 
-Every row run here is met. The closest are the comparator's energy at ff_passives_wcs (98.3 fJ
-against 100) and the discharge loop's margin at ss_passives_bcs (59.5 deg) and ff_cold
-(61.2 deg), against 66.8 to 77.5 deg at tt, slow and fast.
+Every row run here is met. The closest is the comparator's energy at ff_passives_wcs (98.3 fJ
+against 100).
 
 Discharge and conversion
 ------------------------

@@ -112,9 +112,11 @@ other blocks from their schematics with cdc_core from its layout). Corners: tt (
 MIM and resistors bcs).
 
 Every figure below comes from the CI run on commit 75e2980 (``.ci/run`` on a fresh clone,
-60.9 minutes on 8 cores), which ended SIGNOFF OPEN: packet_error and full_scale at fast missed,
-and both stand in ``signoff/pending`` with their recorded attempts. core.toml ended SIGNOFF PASS
-in the same run, and every planted fault was caught. The plots below come from the same run's
+60.9 minutes on 8 cores), except those of the discharge and power benches and of ota_pm, which
+come from ``signoff sim signoff/cdc.toml BENCH --corner CORNER`` on the commit that raised the
+OTA's sink feed. packet_error and full_scale at fast missed, and both stand in
+``signoff/pending`` with their recorded attempts. core.toml ended SIGNOFF PASS in the CI run,
+and every planted fault was caught. The plots below come from the same run's
 model bench at tt (``doc/plot_datasheet.py``).
 
 .. list-table::
@@ -148,9 +150,9 @@ model bench at tt (``doc/plot_datasheet.py``).
    * - full_scale after the mirror trim, TRIM picked at 27 C, 1.2 V and 3.3 V and held, 40
        samples (discharge)
      - 496.64 to 527.36
-     - 502.7 to 522.8
-     - 497.4 to 522.1
-     - **494.7** to 521.9
+     - 502.3 to 523.8
+     - 498.4 to 522.3
+     - **496.4** to 520.4
      - extracted
    * - inl after two-point trim (model)
      - at most 25 fF
@@ -176,17 +178,24 @@ model bench at tt (``doc/plot_datasheet.py``).
      - 1 (128, 129)
      - 1 (151, 152)
      - model against extracted
-   * - pm_integrating, PS2 half of the sample cycle only (ota_pm)
+   * - pm_integrating, worse of the PS2 and PHI1 halves of the sample cycle (ota_pm)
      - at least 55 deg
-     - 90.0
-     - 89.9
-     - 91.4
+     - 64.4
+     - 61.3
+     - 74.3
      - extracted
    * - pm_discharge (ota_pm)
      - at least 55 deg
-     - 60.4
-     - 59.8
-     - 71.5
+     - 69.7
+     - 70.7
+     - 73.1
+     - extracted
+   * - pm_integrating_cold / pm_discharge_cold, ff at 0 C, 1.32 V and 3.6 V, MIM and
+       resistors bcs (ota_pm)
+     - at least 55 deg
+     - row at fast only
+     - row at fast only
+     - 64.2 / 66.0
      - extracted
    * - startup, worse ramp order (startup)
      - at most 100 us
@@ -196,7 +205,7 @@ model bench at tt (``doc/plot_datasheet.py``).
      - schematic
    * - power, both supplies and the controller (power)
      - at most 0.6 uW
-     - 0.473
+     - 0.509
      - row at tt only
      - row at tt only
      - extracted, routed controller
@@ -226,27 +235,27 @@ model bench at tt (``doc/plot_datasheet.py``).
      - extracted
    * - packet_error (discharge)
      - within 3%
-     - **4.05**
-     - **4.11**
-     - **3.63**
+     - **3.94**
+     - **4.03**
+     - **3.59**
      - extracted
    * - sampling_error, worst of settings 0 and 8 (discharge)
      - within 1%
-     - -0.32
-     - -0.34
+     - -0.30
+     - -0.37
      - -0.81
      - extracted
    * - idle_drift (discharge)
      - at most 2%
-     - 0.074
+     - 0.075
      - 0
      - 0.149
      - extracted
    * - range_margin, least of 40 samples (discharge)
      - at least 0 codes
-     - 7.8
-     - 10.5
-     - 5.1
+     - 8.2
+     - 11.1
+     - 5.0
      - extracted
    * - comparator offset / decisions / energy / kickback (comparator)
      - 2 mV / 0 / 100 fJ / 0.5 fC

@@ -412,4 +412,9 @@ layout had landed.
      - serious
      - Sinks held out of triode by one hv cascode diode; 45 nA tail
        (doc/notes/cdc_ota-normal-cascode-bias.rst).
-     - ``full_scale``, TRIM held from 27 C; two fast values still low.
+     - ``full_scale``, TRIM held from 27 C; one fast value still low.
+   * - D5
+     - OTA margin under 55 deg with the sensor off NINT (PHI1) and at 0 C.
+     - minor
+     - Folded branches at 1.5 times their current (doc/notes/cdc_ota-fold-current.rst).
+     - ``ota_pm`` PHI1 case; rows ``pm_integrating_cold``, ``pm_discharge_cold``; crossings.

@@ -36,7 +36,7 @@ mos mp_dboost sg13_lv_pmos 2 1 2 IBN_BST IBN_BST VDD
 mos mp_boost_off sg13_lv_pmos 0.3 0.13 1 IBN_BST BOOST VDD
 mos mp_tail sg13_lv_pmos 3 2 3 TAIL IBN_OTA VDD
 mos mp_tail_boost sg13_lv_pmos 2 1 32 TAIL IBN_BST VDD
-mos mp_feedn sg13_lv_pmos 3 8 1 VBN IBN_OTA VDD
+mos mp_feedn sg13_lv_pmos 4.5 8 1 VBN IBN_OTA VDD
 mos mp_feedn_boost sg13_lv_pmos 5.6 1 1 VBN IBN_BST VDD
 mos mp_feedc sg13_lv_pmos 3 8 1 VCN IBN_OTA VDD
 mos mp_feedr sg13_lv_pmos 3.6 1 1 VCN IBN_BST VDD

@@ -39,34 +39,37 @@ transistor deck through ngspice's d_cosim.
 
 The datasheet (`doc/datasheet.rst`) holds every row of the specification at each corner with its
 source (model, schematic or extracted) and its plots. The table below is the CI run on commit
-75e2980 (`.ci/run` on a fresh clone, ../shared beside it, empty HOME, 8 cores); the two rows
-that it left unmet stand in `signoff/pending` with their figures and the attempts made.
+75e2980 (`.ci/run` on a fresh clone, ../shared beside it, empty HOME, 8 cores), except the rows
+of the discharge and power benches and the OTA's margins, which come from `signoff sim
+signoff/cdc.toml BENCH --corner CORNER` on the commit that raised the OTA's sink feed; the two
+rows left unmet stand in `signoff/pending` with their figures and the attempts made.
 
 | Row (bench) | Limit | tt | slow | fast |
 |---|---|---|---|---|
 | convert_typ, code at Cbase + 1 pF (conversion) | 96 to 160 | 139 | 127 (row at tt only) | 149 (row at tt only) |
 | code_step, + 0.5 to + 1.5 pF (conversion) | 96 to 160 | 117 | 105 | 125 |
 | monotonic, least step (conversion) | at least 1 | 58 | 52 | 61 |
-| full_scale after the mirror trim, TRIM picked at 27 C, 1.2 V and 3.3 V and held, 40 samples (discharge) | 496.64 to 527.36 | 502.7 to 522.8 | 497.4 to 522.1 | **494.7** to 521.9 |
+| full_scale after the mirror trim, TRIM picked at 27 C, 1.2 V and 3.3 V and held, 40 samples (discharge) | 496.64 to 527.36 | 502.3 to 523.8 | 498.4 to 522.3 | **496.4** to 520.4 |
 | inl / overlap (model) | 25 fF / 0.4 pF | 6.39 / 1.484 | 7.06 / 1.824 | 6.19 / 1.472 |
 | resolution at 31 pF, 70 C (model, .noise estimate) | at most 10 fF | 4.63 | 4.78 | 4.50 |
 | agreement at Cbase + 1 pF (model against transistors) | at most 4 codes | 1 (141 against 140) | 1 (128 against 129) | 1 (151 against 152) |
-| power (power) | at most 0.6 uW | 0.473 | row at tt only | row at tt only |
+| power (power) | at most 0.6 uW | 0.509 | row at tt only | row at tt only |
 | supply_shift, stretch (supply) | at most 3 codes | 0 | row at tt only | row at tt only |
-| packet_error (discharge) | within 3% | **4.05** | **4.11** | **3.63** |
-| sampling_error, worst of settings 0 and 8 (discharge) | within 1% | -0.32 | -0.34 | -0.81 |
-| range_margin, least of 40 samples (discharge) | at least 0 | 7.8 | 10.5 | 5.1 |
+| packet_error (discharge) | within 3% | **3.94** | **4.03** | **3.59** |
+| sampling_error, worst of settings 0 and 8 (discharge) | within 1% | -0.30 | -0.37 | -0.81 |
+| range_margin, least of 40 samples (discharge) | at least 0 | 8.2 | 11.1 | 5.0 |
 | below_range / NINT peak below range (conversion) | 0 / 1.45 V | 0 / 1.19 | 0 / 1.13 | 0 / 1.37 |
-| idle_drift (discharge) | at most 2% | 0.074 | 0 | 0.149 |
+| idle_drift (discharge) | at most 2% | 0.075 | 0 | 0.149 |
 
-The other rows were met at every corner: pm_integrating (89.9 deg at worst, in the PS2 half of a
-sample cycle only, since ota_pm does not yet open the loop in PS1), pm_discharge (59.8 deg at
-slow), startup (8.44 us at slow), the comparator's rows, logic_bench, logic_reset and the flow
-(setup slack 98.35 ns, hold slack 0.126 ns, no violation). All three planted faults of cdc.toml
+The other rows were met at every corner: pm_integrating (61.3 deg at slow, in the PHI1 half of
+the sample cycle with the sensor off NINT), pm_discharge (69.7 deg at tt), their rows at ff and
+0 C with bcs passives (64.2 and 66.0 deg), startup (8.44 us at slow), the comparator's rows,
+logic_bench, logic_reset and the flow (setup slack 98.35 ns, hold slack 0.126 ns, no
+violation). All three planted faults of cdc.toml
 were caught: count_one_short by logic_bench (72 failed checks), startup_injector_off by startup
 (174.35 us at slow) and cbase_unit_second_plate by overlap (-0.85 to -0.52 pF). The layout fault
 of core.toml was caught by LVS, core.toml ended SIGNOFF PASS, and cdc.toml SIGNOFF OPEN with
-full_scale (two fast values) and packet_error its open rows. Figures in bold miss their limit.
+full_scale and packet_error its open rows. Figures in bold miss their limit.
 Every figure comes from the extracted cdc_core with the other blocks from their schematics,
 except the model rows. A sensor at the base of setting 8 read 22, 22 and 21 codes at tt, slow
 and fast, where the conversions at + 0.5 and + 1.5 pF extrapolate to 21.5, 21.5 and 25.5; the
@@ -77,12 +80,14 @@ corner's process and passives at 27 C, 1.2 V and 3.3 V and holds it at the corne
 trimmed that way read 5% low at the fast corner until the OTA's normal cascode gate came from a
 single hv diode, which keeps the folding sinks out of triode when fast and hot, and its normal
 tail rose from 30 to 45 nA, which halves the follower loop's overshoot after each packet. In
-the 40 fast samples 2 of the 80 values still read low, because that overshoot grows from 27 to
-70 C (doc/notes/cdc_ota-normal-cascode-bias.rst).
+the 40 fast samples 1 of the 80 values still reads low, because that overshoot grows from 27 to
+70 C (doc/notes/cdc_ota-normal-cascode-bias.rst). The OTA's sinks carry about 2.4 input
+devices' current at tt, so that the poles of the folded branches stay above the crossover when
+Cint alone closes the loop in PHI1 (doc/notes/cdc_ota-fold-current.rst).
 
 cdc_core is drawn (`layout/cdc_core.tcl`, 142.7 x 207.9 um, picture in `doc/cdc_core_layout.png`)
 and `signoff run signoff/core.toml` passes: zero DRC errors in the kit's KLayout deck, an LVS
-match, 870 fF of extracted wiring, row core_pm_discharge at 57.8, 57.3 and 68.2 deg at tt, slow
+match, 871 fF of extracted wiring, row core_pm_discharge at 67.2, 68.6 and 69.8 deg at tt, slow
 and fast (at least 55), and the planted layout fault caught by LVS. The whole-converter benches
 simulate `build/layout/cdc_core.sim.spice`, Magic's flat extraction of the same layout with the
 parallel unit devices merged and the shorted dummies dropped (`layout/reduce_netlist.py`,
@@ -149,7 +154,8 @@ the logic bench fails 72 of its checks with it.
 The routed controller draws 0.169 uW in a frame that stops at code 515 (OpenSTA at typical with
 the extracted parasitics), against 0.126 uW on the Yosys-mapped netlist, because of the clock
 tree, the hold buffers and the port buffers (doc/notes/cdc_ctrl-clock-tree-power.rst). The power
-bench adds this figure: 0.473 uW in all, 0.303 uW of it analog, in the CI run on commit 75e2980.
+bench adds this figure: 0.509 uW in all at tt, 0.340 uW of it analog (`signoff sim signoff/cdc.toml power --corner tt`
+on the commit that raised the OTA's sink feed).
 
 ## Tools
 
