@@ -152,7 +152,7 @@ model bench at tt (``doc/plot_datasheet.py``).
      - 496.64 to 527.36
      - 502.3 to 523.8
      - 498.4 to 522.3
-     - **496.4** to 520.4
+     - fails for a part trimmed at 27 C: 496.4 to 520.4, one of 80 values below 496.64
      - extracted
    * - inl after two-point trim (model)
      - at most 25 fF
@@ -184,7 +184,7 @@ model bench at tt (``doc/plot_datasheet.py``).
      - 61.3
      - 74.3
      - extracted
-   * - pm_discharge (ota_pm)
+   * - pm_discharge, worst of 10, 20 and 40 nA drawn from X (ota_pm)
      - at least 55 deg
      - 69.7
      - 70.7
@@ -227,13 +227,15 @@ model bench at tt (``doc/plot_datasheet.py``).
      - slow and fast Liberty in one run
      - 
      - routed
-   * - below_range / nint_below_range (conversion)
+   * - below_range / nint_below_range, the peak of NINT with the sensor 3 pF under the
+       selected base at setting 8 (conversion)
      - 0 / at most 1.45 V
      - 0 / 1.19
      - 0 / 1.13
      - 0 / 1.37
      - extracted
-   * - packet_error (discharge)
+   * - packet_error, the packet step against k Cref V_X over NINT's capacitance, with V_X at
+       the end of PD2 and Cref and Cint at the corner (discharge)
      - within 3%
      - **3.94**
      - **4.03**
@@ -266,6 +268,11 @@ model bench at tt (``doc/plot_datasheet.py``).
 
 Figures in bold miss their limit. Each figure is the worst over the corner's runs; a range gives
 the least and the greatest of 40 mismatch samples.
+
+The comparator decides correctly in ngspice only with time steps of 1 ns or less, or with
+breakpoints every 2 ns and reltol 1e-4, through the first 400 ns of every strobe. Coarser steps
+damp the latch's regeneration, so that a decision follows the previous one instead of the input
+(doc/notes/bench-comparator-timestep.rst).
 
 .. figure:: datasheet_codes.png
 
