@@ -63,7 +63,7 @@ and 40 nA drawn from X.
    * - ss_hot
      - 133.9
      - 66.9
-     - not measured
+     - none found at 10 nA / 76.1 / 79.9 (75.2 at 14 nA)
    * - ff_hot_low
      - 99.6
      - 74.3
@@ -81,9 +81,12 @@ and 40 nA drawn from X.
      - 77.4
      - 79.9 / 79.5 / 81.2
 
-Every margin measured is met. At ss_hot the operating point of every ota_pm analysis needs
-ngspice's transient operating point, and the run reached signoff's 30-minute limit before the
-discharge cases; the bench's limit is now 120 minutes. The lowest margins are the PHI1 loop
+Every margin measured is met. At ss_hot every operating point of ota_pm needs ngspice's
+transient operating point, which takes 4 to 10 minutes each, so the bench's limit is 120
+minutes. With 10 nA drawn from X no operating point was found there (the transient operating
+point stops on "timestep too small"), and the bench's run ends without its discharge figures.
+The 14, 20 and 40 nA figures come from copies of the bench's deck at ss_hot that run one
+discharge case each, with the sink at that current. The lowest margins are the PHI1 loop
 at ss_passives_bcs and ff_cold, where the bcs resistors raise the bias current and the cold
 transistors the transconductance, so the crossover is at its highest. ff at 0 C with 1.32 V and 3.6 V (ff_cold) is also judged in CI by
 the rows pm_integrating_cold and pm_discharge_cold of `signoff/cdc.toml`.

@@ -111,11 +111,9 @@ other blocks from their schematics with cdc_core from its layout). Corners: tt (
 27 C), slow (ss, 1.08 V, 3.0 V, 0 C, MIM and resistors wcs), fast (ff, 1.32 V, 3.6 V, 70 C,
 MIM and resistors bcs).
 
-Every figure below comes from the CI run on commit 75e2980 (``.ci/run`` on a fresh clone,
-60.9 minutes on 8 cores), except those of the discharge and power benches and of ota_pm, which
-come from ``signoff sim signoff/cdc.toml BENCH --corner CORNER`` on the commit that raised the
-OTA's sink feed. packet_error and full_scale at fast missed, and both stand in
-``signoff/pending`` with their recorded attempts. core.toml ended SIGNOFF PASS in the CI run,
+Every figure below comes from the CI run on commit 137f4fe (``.ci/run`` on a fresh clone, 8
+cores), which ended SIGNOFF OPEN: packet_error and full_scale at fast missed, and both stand in
+``signoff/pending`` with their recorded attempts. core.toml ended SIGNOFF PASS in the same run,
 and every planted fault was caught. The plots below come from the same run's
 model bench at tt (``doc/plot_datasheet.py``).
 
@@ -132,19 +130,19 @@ model bench at tt (``doc/plot_datasheet.py``).
    * - convert_typ, code at Cb + 1 pF (conversion)
      - 96 to 160
      - 139
-     - row at tt only (127)
+     - row at tt only (129)
      - row at tt only (149)
      - extracted
    * - code_step, Cb + 0.5 to + 1.5 pF (conversion)
      - 96 to 160
      - 117
-     - 105
+     - 106
      - 125
      - extracted
    * - monotonic, least step (conversion)
      - at least 1
      - 58
-     - 52
+     - 53
      - 61
      - extracted
    * - full_scale after the mirror trim, TRIM picked at 27 C, 1.2 V and 3.3 V and held, 40
@@ -156,26 +154,26 @@ model bench at tt (``doc/plot_datasheet.py``).
      - extracted
    * - inl after two-point trim (model)
      - at most 25 fF
-     - 6.39
-     - 7.06
-     - 6.19
+     - 5.57
+     - 5.80
+     - 7.65
      - model
    * - overlap of settings after trim (model)
      - at least 0.4 pF
-     - 1.484
-     - 1.824
-     - 1.472
+     - 1.591
+     - 1.693
+     - 1.477
      - model
    * - resolution at 31 pF, 70 C (model, .noise estimate)
      - at most 10 fF
+     - 4.44
      - 4.63
-     - 4.78
-     - 4.50
+     - 4.34
      - model
    * - agreement with transistors at Cb + 1 pF (model)
      - at most 4 codes
-     - 1 (141 against 140)
-     - 1 (128, 129)
+     - 1 (142 against 141)
+     - 1 (132, 131)
      - 1 (151, 152)
      - model against extracted
    * - pm_integrating, worse of the PS2 and PHI1 halves of the sample cycle (ota_pm)
@@ -199,9 +197,9 @@ model bench at tt (``doc/plot_datasheet.py``).
      - extracted
    * - startup, worse ramp order (startup)
      - at most 100 us
-     - 2.85
-     - 8.44
-     - 2.15
+     - 2.83
+     - 8.38
+     - 2.13
      - schematic
    * - power, both supplies and the controller (power)
      - at most 0.6 uW

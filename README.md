@@ -39,20 +39,18 @@ transistor deck through ngspice's d_cosim.
 
 The datasheet (`doc/datasheet.rst`) holds every row of the specification at each corner with its
 source (model, schematic or extracted) and its plots. The table below is the CI run on commit
-75e2980 (`.ci/run` on a fresh clone, ../shared beside it, empty HOME, 8 cores), except the rows
-of the discharge and power benches and the OTA's margins, which come from `signoff sim
-signoff/cdc.toml BENCH --corner CORNER` on the commit that raised the OTA's sink feed; the two
-rows left unmet stand in `signoff/pending` with their figures and the attempts made.
+137f4fe (`.ci/run` on a fresh clone, ../shared beside it, empty HOME, 8 cores); the two rows
+that it left unmet stand in `signoff/pending` with their figures and the attempts made.
 
 | Row (bench) | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| convert_typ, code at Cbase + 1 pF (conversion) | 96 to 160 | 139 | 127 (row at tt only) | 149 (row at tt only) |
-| code_step, + 0.5 to + 1.5 pF (conversion) | 96 to 160 | 117 | 105 | 125 |
-| monotonic, least step (conversion) | at least 1 | 58 | 52 | 61 |
+| convert_typ, code at Cbase + 1 pF (conversion) | 96 to 160 | 139 | 129 (row at tt only) | 149 (row at tt only) |
+| code_step, + 0.5 to + 1.5 pF (conversion) | 96 to 160 | 117 | 106 | 125 |
+| monotonic, least step (conversion) | at least 1 | 58 | 53 | 61 |
 | full_scale after the mirror trim, TRIM picked at 27 C, 1.2 V and 3.3 V and held, 40 samples (discharge) | 496.64 to 527.36 | 502.3 to 523.8 | 498.4 to 522.3 | **496.4** to 520.4 |
-| inl / overlap (model) | 25 fF / 0.4 pF | 6.39 / 1.484 | 7.06 / 1.824 | 6.19 / 1.472 |
-| resolution at 31 pF, 70 C (model, .noise estimate) | at most 10 fF | 4.63 | 4.78 | 4.50 |
-| agreement at Cbase + 1 pF (model against transistors) | at most 4 codes | 1 (141 against 140) | 1 (128 against 129) | 1 (151 against 152) |
+| inl / overlap (model) | 25 fF / 0.4 pF | 5.57 / 1.591 | 5.80 / 1.693 | 7.65 / 1.477 |
+| resolution at 31 pF, 70 C (model, .noise estimate) | at most 10 fF | 4.44 | 4.63 | 4.34 |
+| agreement at Cbase + 1 pF (model against transistors) | at most 4 codes | 1 (142 against 141) | 1 (132 against 131) | 1 (151 against 152) |
 | power (power) | at most 0.6 uW | 0.509 | row at tt only | row at tt only |
 | supply_shift, stretch (supply) | at most 3 codes | 0 | row at tt only | row at tt only |
 | packet_error (discharge) | within 3% | **3.94** | **4.03** | **3.59** |
@@ -63,16 +61,16 @@ rows left unmet stand in `signoff/pending` with their figures and the attempts m
 
 The other rows were met at every corner: pm_integrating (61.3 deg at slow, in the PHI1 half of
 the sample cycle with the sensor off NINT), pm_discharge (69.7 deg at tt), their rows at ff and
-0 C with bcs passives (64.2 and 66.0 deg), startup (8.44 us at slow), the comparator's rows,
+0 C with bcs passives (64.2 and 66.0 deg), startup (8.38 us at slow), the comparator's rows,
 logic_bench, logic_reset and the flow (setup slack 98.35 ns, hold slack 0.126 ns, no
 violation). All three planted faults of cdc.toml
 were caught: count_one_short by logic_bench (72 failed checks), startup_injector_off by startup
-(174.35 us at slow) and cbase_unit_second_plate by overlap (-0.85 to -0.52 pF). The layout fault
+(174.35 us at slow) and cbase_unit_second_plate by overlap (-0.88 to -0.63 pF). The layout fault
 of core.toml was caught by LVS, core.toml ended SIGNOFF PASS, and cdc.toml SIGNOFF OPEN with
-full_scale and packet_error its open rows. Figures in bold miss their limit.
+full_scale (one fast value) and packet_error its open rows. Figures in bold miss their limit.
 Every figure comes from the extracted cdc_core with the other blocks from their schematics,
 except the model rows. A sensor at the base of setting 8 read 22, 22 and 21 codes at tt, slow
-and fast, where the conversions at + 0.5 and + 1.5 pF extrapolate to 21.5, 21.5 and 25.5; the
+and fast, where the conversions at + 0.5 and + 1.5 pF extrapolate to 22.5, 23 and 25.5; the
 difference at fast was not traced.
 
 The discharge bench trims as the production test does: it picks each sample's TRIM on the
@@ -135,27 +133,26 @@ at the slow (1.08 V, 125 C) and once at the fast (1.32 V, -40 C) Liberty corner,
 
 The figures below come from `signoff sim signoff/cdc.toml logic` and `... flow` (no corners,
 model in Icarus at the `model/params_tt.txt` that the model bench wrote in the CI run on commit
-75e2980, and the routed netlist); the
-flow figures are also those of the CI run on commit 0f8039a.
+137f4fe, and the routed netlist); the flow figures are also those of the CI run on commit
+0f8039a.
 
 | Row (bench) | Limit | Figure |
 |---|---|---|
-| logic_bench, failed checks (logic) | at most 0 | 0 of 578 |
+| logic_bench, failed checks (logic) | at most 0 | 0 of 576 |
 | logic_reset, outputs unknown after reset (logic) | at most 0 | 0 |
 | flow_setup, worst setup slack (flow) | at least 0 ns | 98.35 (slow 98.35, fast 99.31) |
 | flow_hold, worst hold slack (flow) | at least 0 ns | 0.126 (slow 0.278, fast 0.126) |
 | flow_violations, routing DRC and antenna (flow) | at most 0 | 0 |
 
 The worst setup slack is the bound on RST_N; the registers' own paths have over 140 ns to spare.
-At typical the codes lie 7 to 11 above the line, because the model's pedestal is about 25 codes.
+At typical the codes lie 9 to 15 above the line, because the model's pedestal is about 25 codes.
 The planted fault `tests/faults/ctrl_count_one_short.patch` ends the frame one cycle early, and
 the logic bench fails 72 of its checks with it.
 
 The routed controller draws 0.169 uW in a frame that stops at code 515 (OpenSTA at typical with
 the extracted parasitics), against 0.126 uW on the Yosys-mapped netlist, because of the clock
 tree, the hold buffers and the port buffers (doc/notes/cdc_ctrl-clock-tree-power.rst). The power
-bench adds this figure: 0.509 uW in all at tt, 0.340 uW of it analog (`signoff sim signoff/cdc.toml power --corner tt`
-on the commit that raised the OTA's sink feed).
+bench adds this figure: 0.509 uW in all, 0.340 uW of it analog, in the CI run on commit 137f4fe.
 
 ## Tools
 
@@ -208,11 +205,13 @@ Eight ngspice runs side by side each took 1.5 times as long as one alone.
 | logic (no corners) | 8 s | 8 s |
 | ota_pm, startup, comparator (each, one corner) | under 1 min | |
 
-The CI run on commit 75e2980 took 60.9 minutes of wall time and 341 CPU-minutes (`time`
-around `.ci/run`): about 1 minute for core.toml, 46.6 minutes for the rows of cdc.toml and 13.5
+The CI run on commit 137f4fe took 119.0 minutes of wall time and 664 CPU-minutes (`time`
+around `.ci/run`), with up to five ngspice runs outside CI beside it on the same 8 cores for
+part of the time: 94.2 minutes for the rows of cdc.toml and 22.9 minutes for its three faults.
+The CI run on commit 75e2980, alone on the machine, had taken 60.9 minutes and 341
+CPU-minutes: about 1 minute for core.toml, 46.6 minutes for the rows of cdc.toml and 13.5
 minutes for its three faults, most of that the model bench with its transistor conversion at
-each corner under the bank fault. No conversion stopped on a time step in that run. The
-discharge bench now runs its frames and packets both at the tester's conditions and at the
+each corner under the bank fault. The discharge bench runs its frames and packets both at the tester's conditions and at the
 corner (at slow and fast), and its 41 runs a corner took 59, 86 and 65 minutes at tt, slow and
 fast, added up over the runs, each of two ngspice processes with the rest of CI beside them.
 The figures in the table above predate that change. The CI run on commit db0cea6 had taken
