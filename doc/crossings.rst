@@ -88,8 +88,10 @@ point stops on "timestep too small"), and the bench's run ends without its disch
 The 14, 20 and 40 nA figures come from copies of the bench's deck at ss_hot that run one
 discharge case each, with the sink at that current. The lowest margins are the PHI1 loop
 at ss_passives_bcs and ff_cold, where the bcs resistors raise the bias current and the cold
-transistors the transconductance, so the crossover is at its highest. ff at 0 C with 1.32 V and 3.6 V (ff_cold) is also judged in CI by
-the rows pm_integrating_cold and pm_discharge_cold of `signoff/cdc.toml`.
+transistors the transconductance, so the crossover is at its highest. ff at 0 C with 1.32 V and
+3.6 V (ff_cold) is also judged in CI by the rows pm_integrating_cold and pm_discharge_cold of
+`signoff/cdc.toml`. The missing operating point at ss_hot is written up in
+doc/notes/bench-ota-pm-ss-hot.rst.
 
 Start-up and comparator
 -----------------------

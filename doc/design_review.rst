@@ -412,7 +412,8 @@ layout had landed.
      - serious
      - Sinks held out of triode by one hv cascode diode; 45 nA tail
        (doc/notes/cdc_ota-normal-cascode-bias.rst).
-     - ``full_scale``, TRIM held from 27 C; one fast value still low.
+     - ``full_scale``, TRIM held from 27 C; one fast value still low
+       (doc/notes/cdc_ota-boost-gain-hot.rst).
    * - D5
      - OTA margin under 55 deg with the sensor off NINT (PHI1) and at 0 C.
      - minor

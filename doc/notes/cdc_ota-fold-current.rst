@@ -5,7 +5,10 @@ In the PHI1 half of every sample cycle INTEG is on, the sensor and the bank are 
 the boost is off, so the OTA is closed around Cint alone with a feedback factor near 1. ota_pm
 had opened the integrating loop only in PS2 at setting 8, where the factor is about 0.2, and ran
 at tt, slow and fast only. With the PHI1 case added and the fast transistors and bcs passives
-run at 0 C as well, the extraction of the layout with the 45 nA tail gave, in degrees:
+run at 0 C as well, the extraction of the layout with the 45 nA tail (commit 3d49982) gave, in
+degrees, from ``signoff sim signoff/cdc.toml ota_pm --corner CORNER`` (``--corner fast --at
+temp=0`` for the cold row) and ``signoff sim crossings/crossings.toml ota_pm --corner
+ss_passives_bcs`` for the crossing:
 
 =====================================  ===========  ====================
 Corner                                 PHI1         Discharge, 10 nA
