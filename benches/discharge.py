@@ -180,7 +180,9 @@ def measure_lines(cycles):
         measures += [("vn_rest", "nint", cycle_start_us(first) - 0.1),
                      ("vn_quiet", "nint", cycle_start_us(first + QUIET_CYCLES) - 0.1)]
     lines = [f"meas tran {name} find v({node}) at={time:.4f}u" for name, node, time in measures]
-    lines += [f"echo \"{name} = $&{name}\"" for name, _, _ in measures]
+    # print keeps the measure's seven digits, where echo rounds to six: 10 uV on NINT near 1.2 V,
+    # which was 0.15% of a packet step over the eight measured packets
+    lines += [f"print {name}" for name, _, _ in measures]
     return lines, [name for name, _, _ in measures], stop
 
 

@@ -419,3 +419,8 @@ layout had landed.
      - minor
      - Folded branches at 1.5 times their current (doc/notes/cdc_ota-fold-current.rst).
      - ``ota_pm`` PHI1 case; rows ``pm_integrating_cold``, ``pm_discharge_cold``; crossings.
+   * - D6
+     - The discharge bench read NINT to 10 uV, 0.15% of a packet step.
+     - minor
+     - Measures printed at seven digits (doc/notes/bench-discharge-print-precision.rst).
+     - ``tests/python/test_discharge.py``; rows ``full_scale``, ``packet_error``, ``idle_drift``.

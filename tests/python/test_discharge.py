@@ -83,6 +83,28 @@ def test_sequences_measure_what_they_run():
     assert packet_names[2:] == [f"vx{index}" for index in range(1, 9)] + ["vref_end"]
 
 
+def test_every_measure_printed_at_full_precision():
+    for cycles in (discharge.frame_sequence(), discharge.packet_sequence(),
+                   discharge.idle_sequence()):
+        lines, names, _ = discharge.measure_lines(cycles)
+        assert [line for line in lines if line.startswith("print ")] == [
+            f"print {name}" for name in names]
+        assert not [line for line in lines if line.startswith("echo")]
+
+
+def test_packet_step_from_printed_lines():
+    # ngspice's measure line, then print's: the step keeps the seventh digit of NINT, which echo
+    # would round away (0.8625 mV instead of 0.862625 mV)
+    log = ("vn_low              =  1.195697e+00\n"
+           "vn_high             =  1.202598e+00\n"
+           "vn_low = 1.1956970000e+00\n"
+           "vn_high = 1.2025980000e+00\n")
+    figures = bench.parse_figures(log)
+    assert discharge.packet_step(figures) == pytest.approx(0.862625e-3, rel=1e-7)
+    with pytest.raises(KeyError):
+        discharge.packet_step(bench.parse_figures(log.replace("vn_high", "vn_hi")))
+
+
 def test_idle_sequence_never_pulses_pd2():
     cycles = discharge.idle_sequence()
     assert sum(cycle.packet for cycle in cycles) == 0
