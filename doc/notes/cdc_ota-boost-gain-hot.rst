@@ -67,6 +67,14 @@ setting-8 rise from the tester to the fast corner, -0.77% as built:
   the ratio); with their diode, the replica and the pmos cascode gate's sink scaled with them,
   the DC gain at 0.30 V was 790 at fast and 1985 at the tester.
 
+On the packet side, copies of sample 5's held and tester packet runs, read at seven digits
+(doc/notes/bench-discharge-print-precision.rst), give a packet step 0.681% larger at fast than at
+the tester as built. The OTA's tail at 67.5 nA alone gave 0.558% (X's end 2.34 and 3.60 mV above
+VREF), the FG-to-X capacitor 7.9 um square 0.583%, and the follower as an hv NMOS 0.595%
+(0.277% against 0.422% on the nominal fast part), but its gate then reached 0.97 V at slow with
+VDD at 1.08 V. In sample 5 each left X's end rising by 1.26 to 1.47 mV from 27 to 70 C,
+against 1.58 mV as built, and none was taken into the design: the first costs phase margin and power, the last the OTA's headroom at slow.
+
 No device size on the output's nmos side raised the gain near VREF at 70 C without costing the
 other corners. Not tried: more DC gain at the bottom of plate A's range by gain boosting the
 cascodes, and a switch that returns FG to its idle level in PD1, which would take the FG swing
