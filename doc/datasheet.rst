@@ -111,11 +111,12 @@ other blocks from their schematics with cdc_core from its layout). Corners: tt (
 27 C), slow (ss, 1.08 V, 3.0 V, 0 C, MIM and resistors wcs), fast (ff, 1.32 V, 3.6 V, 70 C,
 MIM and resistors bcs).
 
-Every figure below comes from the CI run on commit 137f4fe (``.ci/run`` on a fresh clone, 8
+Every figure below comes from the CI run on commit 535b2b2 (``.ci/run`` on a fresh clone, 8
 cores), which ended SIGNOFF OPEN: packet_error and full_scale at fast missed, and both stand in
 ``signoff/pending`` with their recorded attempts. core.toml ended SIGNOFF PASS in the same run,
-and every planted fault was caught. The plots below come from the same run's
-model bench at tt (``doc/plot_datasheet.py``).
+and every planted fault was caught. The plots below come from the model bench at tt of the CI
+run on commit 137f4fe (``doc/plot_datasheet.py``), on the same circuit; the later run's model
+rows gave the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -148,9 +149,9 @@ model bench at tt (``doc/plot_datasheet.py``).
    * - full_scale after the mirror trim, TRIM picked at 27 C, 1.2 V and 3.3 V and held, 40
        samples (discharge)
      - 496.64 to 527.36
-     - 502.3 to 523.8
-     - 498.4 to 522.3
-     - fails for a part trimmed at 27 C: 496.4 to 520.4, one of 80 values below 496.64
+     - 502.5 to 523.9
+     - 497.5 to 522.4
+     - fails for a part trimmed at 27 C: 496.55 to 520.3, one of 80 values below 496.64
      - extracted
    * - inl after two-point trim (model)
      - at most 25 fF
@@ -235,9 +236,9 @@ model bench at tt (``doc/plot_datasheet.py``).
    * - packet_error, the packet step against k Cref V_X over NINT's capacitance, with V_X at
        the end of PD2 and Cref and Cint at the corner (discharge)
      - within 3%
-     - **3.94**
-     - **4.03**
-     - **3.59**
+     - **3.91**
+     - **4.09**
+     - **3.66**
      - extracted
    * - sampling_error, worst of settings 0 and 8 (discharge)
      - within 1%
@@ -247,14 +248,14 @@ model bench at tt (``doc/plot_datasheet.py``).
      - extracted
    * - idle_drift (discharge)
      - at most 2%
-     - 0.075
-     - 0
-     - 0.149
+     - 0.022
+     - 0.015
+     - 0.104
      - extracted
    * - range_margin, least of 40 samples (discharge)
      - at least 0 codes
-     - 8.2
-     - 11.1
+     - 8.5
+     - 11.5
      - 5.0
      - extracted
    * - comparator offset / decisions / energy / kickback (comparator)

@@ -4,7 +4,8 @@ Setting-8 sampling step falling with temperature at ff
 The last fast full_scale value below 496.64 is sample 5 at setting 8 in the CI run on commit
 61b8397 (``signoff sim signoff/cdc.toml discharge --corner fast``): TRIM 11 reads 503.89 at the
 tester (ff, 27 C, 1.2 V and 3.3 V) and 496.41 at the fast corner (ff, 70 C, 1.32 V and 3.6 V),
-1.48% lower. Reading that run's logs, the fall has two parts of about the same size:
+1.48% lower (496.55 and 1.45% in the CI run on commit 535b2b2, which reads the packet step to
+seven digits). Reading the logs of the first run, the fall has two parts of about the same size:
 
 * the packet step grows by 0.72%, while X's end of PD2 rises from 6.48 to 8.06 mV above VREF
   (doc/notes/cdc_ota-normal-cascode-bias.rst);
@@ -71,9 +72,12 @@ On the packet side, copies of sample 5's held and tester packet runs, read at se
 (doc/notes/bench-discharge-print-precision.rst), give a packet step 0.681% larger at fast than at
 the tester as built. The OTA's tail at 67.5 nA alone gave 0.558% (X's end 2.34 and 3.60 mV above
 VREF), the FG-to-X capacitor 7.9 um square 0.583%, and the follower as an hv NMOS 0.595%
-(0.277% against 0.422% on the nominal fast part), but its gate then reached 0.97 V at slow with
-VDD at 1.08 V. In sample 5 each left X's end rising by 1.26 to 1.47 mV from 27 to 70 C,
-against 1.58 mV as built, and none was taken into the design: the first costs phase margin and power, the last the OTA's headroom at slow.
+(0.277% against 0.422% on the nominal fast part), but its gate then reached 0.97 V in the
+nominal slow part's packets, with VDD at 1.08 V. In sample 5 each left X's end rising by 1.26 to
+1.47 mV from 27 to 70 C, against 1.58 mV as built, and none was taken into the design: the
+larger tail adds power, and at twice the current it had taken the discharge margin to about 53
+degrees at slow; the larger capacitor was not run at the other corners; the hv follower leaves
+the OTA little headroom at slow.
 
 No device size on the output's nmos side raised the gain near VREF at 70 C without costing the
 other corners. Not tried: more DC gain at the bottom of plate A's range by gain boosting the

@@ -39,7 +39,7 @@ transistor deck through ngspice's d_cosim.
 
 The datasheet (`doc/datasheet.rst`) holds every row of the specification at each corner with its
 source (model, schematic or extracted) and its plots. The table below is the CI run on commit
-137f4fe (`.ci/run` on a fresh clone, ../shared beside it, empty HOME, 8 cores); the two rows
+535b2b2 (`.ci/run` on a fresh clone, ../shared beside it, empty HOME, 8 cores); the two rows
 that it left unmet stand in `signoff/pending` with their figures and the attempts made.
 
 | Row (bench) | Limit | tt | slow | fast |
@@ -47,17 +47,17 @@ that it left unmet stand in `signoff/pending` with their figures and the attempt
 | convert_typ, code at Cbase + 1 pF (conversion) | 96 to 160 | 139 | 129 (row at tt only) | 149 (row at tt only) |
 | code_step, + 0.5 to + 1.5 pF (conversion) | 96 to 160 | 117 | 106 | 125 |
 | monotonic, least step (conversion) | at least 1 | 58 | 53 | 61 |
-| full_scale after the mirror trim, TRIM picked at 27 C, 1.2 V and 3.3 V and held, 40 samples (discharge) | 496.64 to 527.36 | 502.3 to 523.8 | 498.4 to 522.3 | **496.4** to 520.4 |
+| full_scale after the mirror trim, TRIM picked at 27 C, 1.2 V and 3.3 V and held, 40 samples (discharge) | 496.64 to 527.36 | 502.5 to 523.9 | 497.5 to 522.4 | **496.55** to 520.3 |
 | inl / overlap (model) | 25 fF / 0.4 pF | 5.57 / 1.591 | 5.80 / 1.693 | 7.65 / 1.477 |
 | resolution at 31 pF, 70 C (model, .noise estimate) | at most 10 fF | 4.44 | 4.63 | 4.34 |
 | agreement at Cbase + 1 pF (model against transistors) | at most 4 codes | 1 (142 against 141) | 1 (132 against 131) | 1 (151 against 152) |
 | power (power) | at most 0.6 uW | 0.509 | row at tt only | row at tt only |
 | supply_shift, stretch (supply) | at most 3 codes | 0 | row at tt only | row at tt only |
-| packet_error (discharge) | within 3% | **3.94** | **4.03** | **3.59** |
+| packet_error (discharge) | within 3% | **3.91** | **4.09** | **3.66** |
 | sampling_error, worst of settings 0 and 8 (discharge) | within 1% | -0.30 | -0.37 | -0.81 |
-| range_margin, least of 40 samples (discharge) | at least 0 | 8.2 | 11.1 | 5.0 |
+| range_margin, least of 40 samples (discharge) | at least 0 | 8.5 | 11.5 | 5.0 |
 | below_range / NINT peak below range (conversion) | 0 / 1.45 V | 0 / 1.19 | 0 / 1.13 | 0 / 1.37 |
-| idle_drift (discharge) | at most 2% | 0.075 | 0 | 0.149 |
+| idle_drift (discharge) | at most 2% | 0.022 | 0.015 | 0.104 |
 
 The other rows were met at every corner: pm_integrating (61.3 deg at slow, in the PHI1 half of
 the sample cycle with the sensor off NINT), pm_discharge (69.7 deg at tt), their rows at ff and
@@ -152,7 +152,7 @@ the logic bench fails 72 of its checks with it.
 The routed controller draws 0.169 uW in a frame that stops at code 515 (OpenSTA at typical with
 the extracted parasitics), against 0.126 uW on the Yosys-mapped netlist, because of the clock
 tree, the hold buffers and the port buffers (doc/notes/cdc_ctrl-clock-tree-power.rst). The power
-bench adds this figure: 0.509 uW in all, 0.340 uW of it analog, in the CI run on commit 137f4fe.
+bench adds this figure: 0.509 uW in all, 0.340 uW of it analog, in the CI run on commit 535b2b2.
 
 ## Tools
 
@@ -205,9 +205,10 @@ Eight ngspice runs side by side each took 1.5 times as long as one alone.
 | logic (no corners) | 8 s | 8 s |
 | ota_pm, startup, comparator (each, one corner) | under 1 min | |
 
-The CI run on commit 137f4fe took 119.0 minutes of wall time and 664 CPU-minutes (`time`
-around `.ci/run`), with up to five ngspice runs outside CI beside it on the same 8 cores for
-part of the time: 94.2 minutes for the rows of cdc.toml and 22.9 minutes for its three faults.
+The CI run on commit 535b2b2, alone on the machine, took 112.1 minutes of wall time and 653
+CPU-minutes (`time` around `.ci/run`): about 1.5 minutes for core.toml, 84.4 minutes for the rows
+of cdc.toml and 25.9 minutes for its three faults, close to twice the run on commit 75e2980 below;
+the cause of the difference was not traced.
 The CI run on commit 75e2980, alone on the machine, had taken 60.9 minutes and 341
 CPU-minutes: about 1 minute for core.toml, 46.6 minutes for the rows of cdc.toml and 13.5
 minutes for its three faults, most of that the model bench with its transistor conversion at
